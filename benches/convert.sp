@@ -1,0 +1,97 @@
+Almsar convert testbench: eight levels from power-down release
+* ============================================================================
+* convert.sp   conversion of eight fixed levels, offset off
+* ============================================================================
+
+.include $ROOT/spice/sequencer_cosim.spice
+.include $ROOT/spice/almsar_core.spice
+.include $ROOT/spice/almsar.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+VDDA   vdda  0 {vdd}
+VDDD   vddd  0 {vdd}
+VREFH  vrefh_src 0 {vrefh}
+RREFH  vrefh_src vrefh 1
+VREFL  vrefl 0 0
+
+* ----------------------------------------------------------------------------
+* Clock and control
+* ----------------------------------------------------------------------------
+* Rising CLK edges at 20 ns + n 62.5 ns. PD falls at 300 ns, the release
+* synchroniser lets go at 395 ns and the first frame starts at 895 ns, so
+* frame k samples at 1.05125 us + k us and its DVALID rises at 1.770 us + k us.
+VCLK   clk   0 PULSE(0 {vdd} 20n 100p 100p 31.15n 62.5n)
+VRST   rst_n 0 PWL(0 0 50n 0 50.1n {vdd})
+VPD    pd    0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
+VOFS   ofs_en 0 0
+
+* ----------------------------------------------------------------------------
+* Input
+* ----------------------------------------------------------------------------
+* Frame 0 follows the release and is not judged. Frames 1 to 8 take the
+* eight levels in the order below, and each step comes 10 ns after the
+* sampling instant of the frame before, so a large input step lands on a
+* held sample.
+.param l1 = 0.9186 l2 = 0.0442 l3 = 0.7938 l4 = 0.1696
+.param l5 = 0.6684 l6 = 0.2941 l7 = 0.5440 l8 = 0.4186
+VINS   vin_src 0 PWL(0 {l1*vrefh}
++ 2.06125u {l1*vrefh} 2.06225u {l2*vrefh}
++ 3.06125u {l2*vrefh} 3.06225u {l3*vrefh}
++ 4.06125u {l3*vrefh} 4.06225u {l4*vrefh}
++ 5.06125u {l4*vrefh} 5.06225u {l5*vrefh}
++ 6.06125u {l5*vrefh} 6.06225u {l6*vrefh}
++ 7.06125u {l6*vrefh} 7.06225u {l7*vrefh}
++ 8.06125u {l7*vrefh} 8.06225u {l8*vrefh})
+RSRC   vin_src vin 1k
+CPIN   vin 0 10p
+
+* ----------------------------------------------------------------------------
+* Macro and output loads
+* ----------------------------------------------------------------------------
+XDUT   vdda 0 vddd 0 vrefh vrefl vin clk rst_n pd ofs_en
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid dofs almsar
+CL0 dout0 0 5f
+CL1 dout1 0 5f
+CL2 dout2 0 5f
+CL3 dout3 0 5f
+CL4 dout4 0 5f
+CL5 dout5 0 5f
+CL6 dout6 0 5f
+CL7 dout7 0 5f
+CL8 dout8 0 5f
+CL9 dout9 0 5f
+CLV dvalid 0 5f
+CLO dofs 0 5f
+
+* Top plates and bridge nodes float in power-down and leak to VSSA
+.ic v(xdut.xcore.topm)=0 v(xdut.xcore.topr)=0 v(xdut.xcore.brgm)=0 v(xdut.xcore.brgr)=0
+
+* ----------------------------------------------------------------------------
+* Analysis and figures
+* ----------------------------------------------------------------------------
+* Measures are control commands: a .meas line would make batch ngspice run
+* the transient once more, and Icarus cannot be started twice in one process.
+.option method=gear reltol=1e-4
+.tran 0.5n 9.85u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda#branch vrefh#branch xdut.xcore.brgm
+run
+* current over frames 2 to 7, whole frames at 1 MS/s
+meas tran ia_vdda avg vdda#branch from=2.895u to=8.895u
+meas tran ia_vrefh avg vrefh#branch from=2.895u to=8.895u
+meas tran bridge_min_v min v(xdut.xcore.brgm) from=1.0u to=9.8u
+let active_ua = -(ia_vdda + ia_vrefh) * 1e6
+let vrefh_ua = -ia_vrefh * 1e6
+echo "active_ua = $&active_ua"
+echo "vrefh_ua = $&vrefh_ua"
+echo "bridge_min_v = $&bridge_min_v"
+wrdata convert.dat v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,95 @@
+Almsar offset testbench: test-offset step at eight levels
+* ============================================================================
+* offset.sp   test-offset step and code shift at eight levels
+* ============================================================================
+
+.include $ROOT/spice/sequencer_cosim.spice
+.include $ROOT/spice/almsar_core.spice
+.include $ROOT/spice/almsar.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+VDDA   vdda  0 {vdd}
+VDDD   vddd  0 {vdd}
+VREFH  vrefh_src 0 {vrefh}
+RREFH  vrefh_src vrefh 1
+VREFL  vrefl 0 0
+
+* ----------------------------------------------------------------------------
+* Clock and control
+* ----------------------------------------------------------------------------
+* Frame k starts at 0.895 us + k us and samples at 1.05125 us + k us. Frame 0
+* follows the release. Each level then takes two frames, first with the
+* offset off and then on, so OFS_EN is high around cycle 0 of frames 2, 4 to
+* 16.
+VCLK   clk   0 PULSE(0 {vdd} 20n 100p 100p 31.15n 62.5n)
+VRST   rst_n 0 PWL(0 0 50n 0 50.1n {vdd})
+VPD    pd    0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
+VOFS   ofs_en 0 PWL(0 0
++ 2.3950u 0 2.3951u {vdd} 3.3950u {vdd} 3.3951u 0
++ 4.3950u 0 4.3951u {vdd} 5.3950u {vdd} 5.3951u 0
++ 6.3950u 0 6.3951u {vdd} 7.3950u {vdd} 7.3951u 0
++ 8.3950u 0 8.3951u {vdd} 9.3950u {vdd} 9.3951u 0
++ 10.3950u 0 10.3951u {vdd} 11.3950u {vdd} 11.3951u 0
++ 12.3950u 0 12.3951u {vdd} 13.3950u {vdd} 13.3951u 0
++ 14.3950u 0 14.3951u {vdd} 15.3950u {vdd} 15.3951u 0
++ 16.3950u 0 16.3951u {vdd} 17.3950u {vdd} 17.3951u 0)
+
+* ----------------------------------------------------------------------------
+* Input
+* ----------------------------------------------------------------------------
+* Each level holds for its two frames, and steps 10 ns after the sampling
+* instant of the second.
+.param l1 = 0.9186 l2 = 0.0442 l3 = 0.7938 l4 = 0.1696
+.param l5 = 0.6684 l6 = 0.2941 l7 = 0.5440 l8 = 0.4186
+VINS   vin_src 0 PWL(0 {l1*vrefh}
++ 3.06125u {l1*vrefh} 3.06225u {l2*vrefh}
++ 5.06125u {l2*vrefh} 5.06225u {l3*vrefh}
++ 7.06125u {l3*vrefh} 7.06225u {l4*vrefh}
++ 9.06125u {l4*vrefh} 9.06225u {l5*vrefh}
++ 11.06125u {l5*vrefh} 11.06225u {l6*vrefh}
++ 13.06125u {l6*vrefh} 13.06225u {l7*vrefh}
++ 15.06125u {l7*vrefh} 15.06225u {l8*vrefh})
+RSRC   vin_src vin 1k
+CPIN   vin 0 10p
+
+* ----------------------------------------------------------------------------
+* Macro and output loads
+* ----------------------------------------------------------------------------
+XDUT   vdda 0 vddd 0 vrefh vrefl vin clk rst_n pd ofs_en
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid dofs almsar
+CL0 dout0 0 5f
+CL1 dout1 0 5f
+CL2 dout2 0 5f
+CL3 dout3 0 5f
+CL4 dout4 0 5f
+CL5 dout5 0 5f
+CL6 dout6 0 5f
+CL7 dout7 0 5f
+CL8 dout8 0 5f
+CL9 dout9 0 5f
+CLV dvalid 0 5f
+CLO dofs 0 5f
+
+* Top plates and bridge nodes float in power-down and leak to VSSA
+.ic v(xdut.xcore.topm)=0 v(xdut.xcore.topr)=0 v(xdut.xcore.brgm)=0 v(xdut.xcore.brgr)=0
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+* No .meas lines: one would make batch ngspice run the transient once more,
+* and Icarus cannot be started twice in one process.
+.option method=gear reltol=1e-4
+.tran 0.5n 17.85u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save dvalid dofs dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.xcore.topm xdut.xcore.topr
+run
+wrdata offset.dat v(dvalid) v(dofs) v(xdut.xcore.topm) v(xdut.xcore.topr) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,13 @@
+# Sequencer standby current above its budget
+
+## 1. Symptom
+
+The kit-cell netlist draws 4.91 uA from VDDD at ff_hot with PD high and CLK running (benches/standby_seq.sp). The power-down budget (Almsar architecture, section 5) gives the sequencer 2.8 uA, its leakage and clock pins together, and the specification allows the whole macro 5 uA.
+
+## 2. Cause
+
+Leakage of the cells themselves. The same netlist draws 4.72 uA with CLK stopped, so the clock gate adds only about 0.24 uA. The 35 flip-flops carry about half of the leakage by the Liberty figures. The budget took the fast-corner leakage as 20 times the slow 125 C Liberty figure, which is 0.15 uA for this netlist, while the transistor simulation gives 32 times.
+
+## 3. Fix
+
+Not fixed in the sequencer, because removing cells cannot close a factor of nearly two. The fallback of the same section applies, which places the sequencer behind a PMOS header in the analog top level that PD turns off. The sequencer must then see PD high until its supply is up, because its flip-flops power up in an unknown state and are cleared only by PD or RST_N.
