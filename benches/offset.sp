@@ -19,22 +19,21 @@ VREFL  vrefl 0 0
 * ----------------------------------------------------------------------------
 * Clock and control
 * ----------------------------------------------------------------------------
-* Frame k starts at 0.895 us + k us and samples at 1.05125 us + k us. Frame 0
-* follows the release. Each level then takes two frames, first with the
-* offset off and then on, so OFS_EN is high around cycle 0 of frames 2, 4 to
-* 16.
+* Frame k starts at 0.895 us + k us and samples at 1.05125 us + k us. Each
+* level takes two frames, first with the offset off and then on, so OFS_EN
+* is high around cycle 0 of frames 1, 3 to 15.
 VCLK   clk   0 PULSE(0 {vdd} 20n 100p 100p 31.15n 62.5n)
 VRST   rst_n 0 PWL(0 0 50n 0 50.1n {vdd})
 VPD    pd    0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 VOFS   ofs_en 0 PWL(0 0
-+ 2.3950u 0 2.3951u {vdd} 3.3950u {vdd} 3.3951u 0
-+ 4.3950u 0 4.3951u {vdd} 5.3950u {vdd} 5.3951u 0
-+ 6.3950u 0 6.3951u {vdd} 7.3950u {vdd} 7.3951u 0
-+ 8.3950u 0 8.3951u {vdd} 9.3950u {vdd} 9.3951u 0
-+ 10.3950u 0 10.3951u {vdd} 11.3950u {vdd} 11.3951u 0
-+ 12.3950u 0 12.3951u {vdd} 13.3950u {vdd} 13.3951u 0
-+ 14.3950u 0 14.3951u {vdd} 15.3950u {vdd} 15.3951u 0
-+ 16.3950u 0 16.3951u {vdd} 17.3950u {vdd} 17.3951u 0)
++ 1.3950u 0 1.3951u {vdd} 2.3950u {vdd} 2.3951u 0
++ 3.3950u 0 3.3951u {vdd} 4.3950u {vdd} 4.3951u 0
++ 5.3950u 0 5.3951u {vdd} 6.3950u {vdd} 6.3951u 0
++ 7.3950u 0 7.3951u {vdd} 8.3950u {vdd} 8.3951u 0
++ 9.3950u 0 9.3951u {vdd} 10.3950u {vdd} 10.3951u 0
++ 11.3950u 0 11.3951u {vdd} 12.3950u {vdd} 12.3951u 0
++ 13.3950u 0 13.3951u {vdd} 14.3950u {vdd} 14.3951u 0
++ 15.3950u 0 15.3951u {vdd} 16.3950u {vdd} 16.3951u 0)
 
 * ----------------------------------------------------------------------------
 * Input
@@ -44,13 +43,13 @@ VOFS   ofs_en 0 PWL(0 0
 .param l1 = 0.9186 l2 = 0.0442 l3 = 0.7938 l4 = 0.1696
 .param l5 = 0.6684 l6 = 0.2941 l7 = 0.5440 l8 = 0.4186
 VINS   vin_src 0 PWL(0 {l1*vrefh}
-+ 3.06125u {l1*vrefh} 3.06225u {l2*vrefh}
-+ 5.06125u {l2*vrefh} 5.06225u {l3*vrefh}
-+ 7.06125u {l3*vrefh} 7.06225u {l4*vrefh}
-+ 9.06125u {l4*vrefh} 9.06225u {l5*vrefh}
-+ 11.06125u {l5*vrefh} 11.06225u {l6*vrefh}
-+ 13.06125u {l6*vrefh} 13.06225u {l7*vrefh}
-+ 15.06125u {l7*vrefh} 15.06225u {l8*vrefh})
++ 2.06125u {l1*vrefh} 2.06225u {l2*vrefh}
++ 4.06125u {l2*vrefh} 4.06225u {l3*vrefh}
++ 6.06125u {l3*vrefh} 6.06225u {l4*vrefh}
++ 8.06125u {l4*vrefh} 8.06225u {l5*vrefh}
++ 10.06125u {l5*vrefh} 10.06225u {l6*vrefh}
++ 12.06125u {l6*vrefh} 12.06225u {l7*vrefh}
++ 14.06125u {l7*vrefh} 14.06225u {l8*vrefh})
 RSRC   vin_src vin 1k
 CPIN   vin 0 10p
 
@@ -81,7 +80,7 @@ CLO dofs 0 5f
 * No .meas lines: one would make batch ngspice run the transient once more,
 * and Icarus cannot be started twice in one process.
 .option method=gear reltol=1e-4
-.tran 0.5n 17.85u
+.tran 0.5n 16.85u
 
 .control
 set num_threads=1

@@ -93,7 +93,11 @@ Cdofs    dofs    0  5f
 * Measures
 * -----------------------------------------------------------------------------
 .options method=gear reltol=1e-4
-.tran 1n 1u
+
+* The operating point of the cell netlist fails at ss_cold (gmin and source
+* stepping end in NaN), so the run starts from zero node voltages. PD and
+* RST_N clear every flip-flop long before the measure window.
+.tran 1n 1u uic
 
 .control
 set num_threads=1

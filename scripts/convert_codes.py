@@ -45,9 +45,16 @@ def read_table(path):
 
 
 def column(columns, name):
+    """A column by node name; a probe inside the macro (v(xdut.xcore.topm))
+    answers to its last part (topm) when no other column does."""
     for key in (name, f"v({name})"):
         if key in columns:
             return columns[key]
+    inner = [key for key in columns if key.startswith("v(") and key.endswith(f".{name})")]
+    if len(inner) == 1:
+        return columns[inner[0]]
+    if inner:
+        raise BenchDataError(f"column {name} is ambiguous: {', '.join(inner)}")
     raise BenchDataError(f"column {name} missing")
 
 

@@ -56,17 +56,19 @@ CwNB   NBIAS VSSA  5f
 * ----------------------------------------------------------------------------
 * VCM divider
 * ----------------------------------------------------------------------------
-XMVS   VT    ENB   VREFH VREFH sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; small against 194 kOhm
-XRV1   VT    V1    VSSA  rppd  w=0.5u  l=38u                                                    ; 19.4 kOhm unit, 4 above VCM
-XRV2   V1    V2    VSSA  rppd  w=0.5u  l=38u
-XRV3   V2    V3    VSSA  rppd  w=0.5u  l=38u
-XRV4   V3    VCM   VSSA  rppd  w=0.5u  l=38u
-XRV5   VCM   V5    VSSA  rppd  w=0.5u  l=38u                                                    ; 6 units below VCM
-XRV6   V5    V6    VSSA  rppd  w=0.5u  l=38u
-XRV7   V6    V7    VSSA  rppd  w=0.5u  l=38u
-XRV8   V7    V8    VSSA  rppd  w=0.5u  l=38u
-XRV9   V8    V9    VSSA  rppd  w=0.5u  l=38u
-XRV10  V9    VREFL VSSA  rppd  w=0.5u  l=38u
+* 20 uA, because the top-plate sampler takes its boost charge from VCM at
+* every track start and VCM must recover within the 280 ns track phase.
+XMVS   VT    ENB   VREFH VREFH sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; small against 49 kOhm
+XRV1   VT    V1    VSSA  rppd  w=0.5u  l=9.5u                                                   ; 4.9 kOhm unit, 4 above VCM
+XRV2   V1    V2    VSSA  rppd  w=0.5u  l=9.5u
+XRV3   V2    V3    VSSA  rppd  w=0.5u  l=9.5u
+XRV4   V3    VCM   VSSA  rppd  w=0.5u  l=9.5u
+XRV5   VCM   V5    VSSA  rppd  w=0.5u  l=9.5u                                                   ; 6 units below VCM
+XRV6   V5    V6    VSSA  rppd  w=0.5u  l=9.5u
+XRV7   V6    V7    VSSA  rppd  w=0.5u  l=9.5u
+XRV8   V7    V8    VSSA  rppd  w=0.5u  l=9.5u
+XRV9   V8    V9    VSSA  rppd  w=0.5u  l=9.5u
+XRV10  V9    VREFL VSSA  rppd  w=0.5u  l=9.5u
 
 * ----------------------------------------------------------------------------
 * Precharge divider

@@ -29,12 +29,12 @@ XNOI     TOPI   TOPB    VSSA   VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.1
 * have floated, and the bottom plates then float until the first trial.
 * A later opening lets an input step after the sampling instant drag TOPM
 * below VSSA through the floating top plate.
-XPY1     SD1    TOPI    VDDA   VDDA sg13_lv_pmos w=0.3u l=1.0u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long L sets about 0.7 ns a stage
-XNY1     SD1    TOPI    VSSA   VSSA sg13_lv_nmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPY2     SD2    SD1     VDDA   VDDA sg13_lv_pmos w=0.3u l=1.0u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNY2     SD2    SD1     VSSA   VSSA sg13_lv_nmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPY3     SD3    SD2     VDDA   VDDA sg13_lv_pmos w=0.3u l=1.0u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNY3     SD3    SD2     VSSA   VSSA sg13_lv_nmos w=0.15u l=1.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPY1     SD1    TOPI    VDDA   VDDA sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long L sets about 1 ns a stage
+XNY1     SD1    TOPI    VSSA   VSSA sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPY2     SD2    SD1     VDDA   VDDA sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNY2     SD2    SD1     VSSA   VSSA sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPY3     SD3    SD2     VDDA   VDDA sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNY3     SD3    SD2     VSSA   VSSA sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPY4     SAMP   SD3     VDDA   VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the input sampler's own gate
 XNY4     SAMP   SD3     VSSA   VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -158,3 +158,15 @@ def test_missing_column_fails(tmp_path):
     data.write_text(text)
     result = run([str(data), "--vdd", "1.2", "--levels", levels_arg()])
     assert result.returncode != 0
+
+
+def test_inner_probe_answers_to_its_last_part():
+    columns = {"time": [0.0], "v(xdut.xcore.topm)": [0.6], "v(xdut.xcore.topr)": [0.5]}
+    assert convert_codes.column(columns, "topm") == [0.6]
+    assert convert_codes.column(columns, "topr") == [0.5]
+
+
+def test_ambiguous_inner_probe_fails():
+    columns = {"time": [0.0], "v(xa.topm)": [0.6], "v(xb.topm)": [0.5]}
+    with pytest.raises(convert_codes.BenchDataError):
+        convert_codes.column(columns, "topm")

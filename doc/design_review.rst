@@ -1,0 +1,108 @@
+=====================
+Almsar design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any design work, by working concrete cases through it. The table below lists each fault that was shown, how the design answers it, and the bench or run that covers it. Items marked pending stand in signoff/pending until their part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The lower segment sampled VIN with BRGM at VCM. At level 0.9186 BRGM then fell to about -0.3 V in conversion, where its reset switch conducts and its junction is forward biased, losing several LSB at ff_hot.
+     - fatal
+     - Only the 32 upper units sample VIN. The lower bottom plates rest at VREFL in tracking and BRGM and BRGR are reset to VREFL, so BRGM stays between VREFL and VREFH.
+     - convert at every corner, rows conversion and bridge_min (bridge_min_v at least -0.05 V)
+   * - 2
+     - A plain pull-down on VBOOST sees about 2.2 V at ff_hot with VIN at VREFH, above the 1.65 V gate rating.
+     - serious
+     - Cascoded pull-downs with their gate at VDDA, and the rule that no thin-oxide terminal pair exceeds 1.65 V (gate to bulk of a sampling switch in inversion excepted).
+     - sampler bench at every corner, row sampler_stress
+   * - 3
+     - Clock activity of the synchroniser and clock gate plus the leakage of a large sequencer give about 7 uA in power-down at ff_hot.
+     - fatal
+     - At most 36 flip-flops and 150 other cells, thermometer decoded from the SAR register, PD clearing a reset synchroniser, the sequencer clock gated by the kit's clock-gate cell, and a PMOS header as fallback above 4.5 uA.
+     - standby bench at every corner on the kit-cell netlist, row standby_current; cell counts in the README
+   * - 4
+     - Two planted faults could not move their figures: a unit slip in the array schematic is lost once the array is extracted, and a start-up gate tied to VDDA still lets the cell start.
+     - serious
+     - The model-moving fault swaps the drives of the 16-unit and 8-unit capacitors in cdac_drive, and the start-up fault ties the start-up gate to VSSA.
+     - fault bias_startup_gate_vssa (fails bias_startup); the drive swap comes with the linearity model (pending)
+   * - 5
+     - Normalising the offset step by the second trial lets its gate and Miller charge change the divisor by 2 to 3.5 percent with level.
+     - serious
+     - The step is normalised by the TOPM step of the bit-4 trial of the same conversion, divided by 16.
+     - offset bench, row offset_step_spread; tests of scripts/offset_steps.py on a waveform with a known answer
+   * - 6
+     - After power-down the first track pulls VCM down to about 0.27 V, which recovers too slowly for the first sampling instant.
+     - serious
+     - TOP and TRACK go high at the synchronised release, VCM has at least 4 pF, and VCM must be within 10 mV at the first sampling instant.
+     - wake bench at every corner, rows wake and wake_vcm; bias bench, row bias_vcm
+   * - 7
+     - The bridge-node parasitic of 6 to 8 fF gives up to 0.38 LSB of systematic DNL if the bridge is one unit.
+     - serious
+     - The bridge capacitor is Cu + Cp/31. The schematic uses an estimated Cp of 6.0 fF (bridge 25.81 fF), to be replaced by the extracted value.
+     - array bench on the extracted array and row dnl (both pending)
+   * - 8
+     - With only the latch as its load the preamplifier pole sits at 200 to 400 MHz and its noise at 0.23 LSB.
+     - serious
+     - An explicit load capacitor sets the pole between 45 and 110 MHz, and the unit capacitor is 25 fF.
+     - comparator bench at every corner, rows comparator_pole and comparator_noise; row sndr (pending)
+   * - 9
+     - The run budgets added to about 300 CPU-minutes, far beyond the CI aim.
+     - serious
+     - Per-run ceilings: convert 12 minutes, offset 12, wake 8, standby 6.
+     - CI prints its wall time and the README records the convert CPU time
+   * - 10
+     - Direct coupling of 0.08 fF from a lower bottom-plate route to TOPM moves its bit by 0.1 LSB, and straps crossing those routes reach about 1 LSB.
+     - serious
+     - Lower segments and bridges sit in their own centroid block, lower routes pass under TopMetal1 only below a grounded Metal4 shield, and each lower net couples less than 0.03 fF to TOPM or TOPR.
+     - array bench and coupling listing from the extraction (pending, with the drawn array)
+
+2. Cases from a second reading
+==============================
+
+A second reading of the plan found the cases below. Each was checked with the shortest simulation that shows it, or written into the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - TOP falls one cycle before TRACK, so for 62.5 ns the floating top plate follows VIN. An input step from 0.95 V to 0.05 V after the sampling instant drives TOPM below VSSA, where the VCM switch and its junction conduct.
+     - serious
+     - The input switches open about 2 ns after TOP falls (SAMP, a delayed copy of TOP inside cdac_drive, drives the input sampler), and the bottom plates float until the first trial.
+     - convert, where every level steps 10 ns after the sampling instant of the frame before, including 0.9186 to 0.0442
+   * - 12
+     - The eight levels share their low seven bits, so upper-segment settling errors change no code.
+     - serious
+     - Six more frames at the middle of codes 3 LSB either side of codes 256, 512 and 768, judged against the line fitted to the eight levels.
+     - convert, row conversion (residual_lsb includes the six frames)
+   * - 13
+     - The step-spread row passes when the offset does not work at all, or steps the wrong way or by the wrong amount.
+     - serious
+     - Every TOPR step must be 16 LSB within 1 LSB, and each code with the offset 16 LSB within 2 LSB above the code of the same level without it.
+     - offset, rows offset_step_low, offset_step_high, offset_shift_low, offset_shift_high and offset_flag
+   * - 14
+     - The fallback PMOS header would power the synchroniser up with the rest, so the flip-flops start in random states, and DOUT, DVALID and DOFS float in power-down.
+     - serious
+     - If the header is used, the synchroniser and the EN and PRE logic stay on unswitched VDDD, the switched logic is held in reset until its supply has settled, and DOUT, DVALID and DOFS are clamped low in power-down.
+     - not built: the header is only used if standby exceeds 4.5 uA (pending)
+   * - 15
+     - Standby current is judged without the clock tree and port buffers that place and route adds, each of which toggles at 16 MHz in power-down.
+     - serious
+     - The standby bench takes its sequencer from the routed netlist with estimated clock-net loads. Until the flow exists it carries two kit inverters and 40 fF on CLK as an estimate.
+     - standby (estimate now); routed netlist with the flow (pending)
