@@ -1,43 +1,52 @@
 # =============================================================================
-# Makefile    Sequencer build, synthesis and logic tests
+# Makefile    Almsar build, tests and sign-off
 # =============================================================================
 
-PDK_ROOT   ?= /opt/pdk
-STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
-CELL_MODELS:= $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+PDK_ROOT    ?= /opt/pdk
+STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
+CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-IVERILOG   := iverilog -g2012 -Wall
-VVP        := vvp -N
-YOSYS      := yosys
-PYTHON     := python3
+IVERILOG    := iverilog -g2012 -Wall
+VVP         := vvp -N
+YOSYS       := yosys
+PYTHON      := python3
 
-BUILD      := build
-RTL_DIR    := $(BUILD)/rtl
-SYNTH_DIR  := $(BUILD)/synth
+BUILD       := build
+RTL_DIR     := $(BUILD)/rtl
+SYNTH_DIR   := $(BUILD)/synth
 
-MAX_FLOPS  := 36
-MAX_OTHER  := 150
+MAX_FLOPS   := 36
+MAX_OTHER   := 150
 
-SEQ_RTL    := rtl/almsar_seq.sv rtl/sg13g2_cells.sv
-COSIM_RTL  := rtl/almsar_seq_cosim.sv $(SEQ_RTL)
-SEQ_TB     := tests/rtl/almsar_seq_tb.sv
+SEQ_RTL     := rtl/almsar_seq.sv rtl/sg13g2_cells.sv
+COSIM_RTL   := rtl/almsar_seq_cosim.sv $(SEQ_RTL)
+SEQ_TB      := tests/rtl/almsar_seq_tb.sv
+RESET_TB    := tests/rtl/almsar_seq_reset_tb.sv
 
-.PHONY: all rtl rtl-test synth synth-test clean
+.PHONY: all rtl rtl-test logic-reset synth synth-test test convert-tt signoff clean
+.DELETE_ON_ERROR:
 
 all: rtl synth
 
 # -----------------------------------------------------------------------------
 # RTL
 # -----------------------------------------------------------------------------
-rtl: $(RTL_DIR)/almsar_seq.vvp $(RTL_DIR)/almsar_seq_tb.vvp
+rtl: $(RTL_DIR)/almsar_seq.vvp $(RTL_DIR)/almsar_seq_tb.vvp $(RTL_DIR)/almsar_seq_reset_tb.vvp
 
 $(RTL_DIR)/almsar_seq.vvp: $(COSIM_RTL) | $(RTL_DIR)
 	$(IVERILOG) -s almsar_seq_cosim -o $@ $(COSIM_RTL)
 
 $(RTL_DIR)/almsar_seq_tb.vvp: $(SEQ_TB) $(SEQ_RTL) | $(RTL_DIR)
 	$(IVERILOG) -s almsar_seq_tb -o $@ $(SEQ_TB) $(SEQ_RTL)
+
+$(RTL_DIR)/almsar_seq_reset_tb.vvp: $(RESET_TB) $(SEQ_RTL) | $(RTL_DIR)
+	$(IVERILOG) -s almsar_seq_reset_tb -o $@ $(RESET_TB) $(SEQ_RTL)
+
+# Prints unknown_outputs for the logic bench; vvp -N exits non-zero on an error
+logic-reset: $(RTL_DIR)/almsar_seq_reset_tb.vvp
+	$(VVP) $<
 
 rtl-test: $(RTL_DIR)/almsar_seq_tb.vvp
 	$(VVP) $< | tee $(RTL_DIR)/almsar_seq_tb.log
@@ -57,14 +66,27 @@ $(SYNTH_DIR)/almsar_seq.spice: $(SYNTH_DIR)/almsar_seq.json synth/spice_netlist.
 	    --max-flops $(MAX_FLOPS) --max-other $(MAX_OTHER) --stats $(SYNTH_DIR)/stats.txt -o $@
 	cat $(SYNTH_DIR)/stats.txt
 
-# Same testbench on the mapped netlist with the kit's cell models
+# Same testbench on the mapped netlist. The kit's cell models draw many
+# warnings about specify paths from Icarus, so they go to a log.
 $(SYNTH_DIR)/almsar_seq_tb.vvp: $(SEQ_TB) $(SYNTH_DIR)/almsar_seq.json
 	$(IVERILOG) -s almsar_seq_tb -o $@ $(SEQ_TB) $(SYNTH_DIR)/almsar_seq.v $(CELL_MODELS) \
-	    2> $(SYNTH_DIR)/almsar_seq_tb.compile.log
+	    2> $(SYNTH_DIR)/almsar_seq_tb.compile.log || { cat $(SYNTH_DIR)/almsar_seq_tb.compile.log; exit 1; }
 
 synth-test: $(SYNTH_DIR)/almsar_seq_tb.vvp
 	$(VVP) $< | tee $(SYNTH_DIR)/almsar_seq_tb.log
 	grep -q '^[1-9][0-9]* passed, 0 failed$$' $(SYNTH_DIR)/almsar_seq_tb.log
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+test: rtl-test synth-test
+	$(PYTHON) -m pytest -q tests
+
+convert-tt: all
+	signoff sim signoff/almsar.toml convert --corner tt
+
+signoff: all
+	signoff run signoff/almsar.toml
 
 # -----------------------------------------------------------------------------
 # Housekeeping

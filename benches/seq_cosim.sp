@@ -100,6 +100,7 @@ Cdout9 dout9 0 5f
 * the transient before the control block as well, and a second d_cosim
 * instance of Icarus in one process finds no ports.
 .csparam half = {vdd/2}
+.csparam cycle_time = {period}
 .options method=gear reltol=1e-4
 .tran 0.1n 3.7u
 
@@ -124,7 +125,7 @@ meas tran bit8 find v(dout8) when v(dvalid)=$&half fall=last
 meas tran bit9 find v(dout9) when v(dvalid)=$&half fall=last
 
 let first_dvalid_us = first_dvalid * 1e6
-let dvalid_pulses   = dvalid_area / (2 * half * 62.5e-9)
+let dvalid_pulses   = dvalid_area / (2 * half * cycle_time)
 let last_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half)
 + + 8 * (bit3 gt half) + 16 * (bit4 gt half) + 32 * (bit5 gt half)
 + + 64 * (bit6 gt half) + 128 * (bit7 gt half) + 256 * (bit8 gt half)

@@ -50,11 +50,13 @@ XDUT   vdda 0 vddd 0 vrefh vrefl vin clk rst_n pd ofs_en
 * ----------------------------------------------------------------------------
 * Analysis and figures
 * ----------------------------------------------------------------------------
-* Currents are taken from the transient, over the last eight clock cycles,
-* because a failed operating point would leave latches undecided. Measures
-* are control commands, so that batch ngspice runs the transient once.
+* The transient starts from zero (uic), because the operating point of the
+* kit-cell netlist does not converge at ss_cold. PD and the RST_N pulse set
+* every flip-flop before the last eight clock cycles, over which the currents
+* are averaged. Measures are control commands, so that batch ngspice runs the
+* transient once.
 .option method=gear reltol=1e-4
-.tran 0.5n 1.02u
+.tran 0.5n 1.02u uic
 
 .control
 set num_threads=1

@@ -30,9 +30,9 @@ XRS    S     SR    VSSA  rppd  w=0.5u  l=18.5u                                  
 XMRS   SR    ENI   VSSA  VSSA  sg13_lv_nmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 0.16 kOhm, opens in power-down against XM2 leakage
 XMB    NBIAS NBIAS VSSA  VSSA  sg13_lv_nmos w=2u   l=1u    ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; NBIAS reference diode, 10 uA at tt
 
-CwP    P     VSSA  5f
-CwN    N     VSSA  5f
-CwS    S     VSSA  2f
+XCwP   P     VSSA  cparasitic c=5f
+XCwN   N     VSSA  cparasitic c=5f
+XCwS   S     VSSA  cparasitic c=2f
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -42,7 +42,7 @@ XMSS   SU    N     VSSA  VSSA  sg13_lv_nmos w=2u   l=1u    ad=0.68p as=0.68p pd=
 XMSU   P     SU    VSSA  VSSA  sg13_lv_nmos w=0.15u l=2u   ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; start-up device, narrow against leakage
 XMSD   SU    ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; holds start-up off in power-down
 
-CwSU   SU    VSSA  2f
+XCwSU  SU    VSSA  cparasitic c=2f
 
 * ----------------------------------------------------------------------------
 * Power-down clamps
@@ -51,7 +51,7 @@ XMPP   P     ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=
 XMPN   N     ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; parks N at VSSA
 XMPB   NBIAS ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; pulls NBIAS to VSSA
 
-CwNB   NBIAS VSSA  5f
+XCwNB  NBIAS VSSA  cparasitic c=5f
 
 * ----------------------------------------------------------------------------
 * VCM divider
@@ -89,6 +89,6 @@ XMFN   FB    PREI  VREFL VSSA  sg13_lv_nmos w=4u   l=0.13u ad=1.36p as=1.36p pd=
 XCV1   VCM   VSSA  cap_cmim w=39u l=39u                                                         ; 2 x 2.08 pF at the low cap corner
 XCV2   VCM   VSSA  cap_cmim w=39u l=39u
 
-CwVCM  VCM   VSSA  20f
+XCwVCM VCM   VSSA  cparasitic c=20f
 
 .ends bias

@@ -61,13 +61,13 @@ XMQBN2  QBSTACK Q     VSSA   VSSA  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p
 * ----------------------------------------------------------------------------
 * Wiring estimates
 * ----------------------------------------------------------------------------
-CwCLK    CLK    VSSA  2f    ; tail and reset gates
-CwTAIL   TAIL   VSSA  0.5f  ; compact core
-CwDRAINP DRAINP VSSA  0.5f  ; compact core
-CwDRAINN DRAINN VSSA  0.5f  ; compact core
-CwREGENP REGENP VSSA  1f    ; core to buffers
-CwREGENN REGENN VSSA  1f    ; core to buffers
-CwQ      Q      VSSA  1f    ; cross connection
-CwQB     QB     VSSA  1f    ; cross connection
+XCwCLK   CLK    VSSA  cparasitic c=2f    ; tail and reset gates
+XCwTAIL  TAIL   VSSA  cparasitic c=0.5f  ; compact core
+XCwDRAINP DRAINP VSSA  cparasitic c=0.5f  ; compact core
+XCwDRAINN DRAINN VSSA  cparasitic c=0.5f  ; compact core
+XCwREGENP REGENP VSSA  cparasitic c=1f    ; core to buffers
+XCwREGENN REGENN VSSA  cparasitic c=1f    ; core to buffers
+XCwQ     Q      VSSA  cparasitic c=1f    ; cross connection
+XCwQB    QB     VSSA  cparasitic c=1f    ; cross connection
 
 .ends latch

@@ -46,9 +46,9 @@ XMOFFN  OUTN  ENB   VSSA  VSSA  sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1
 * ----------------------------------------------------------------------------
 * Wiring estimates
 * ----------------------------------------------------------------------------
-CwOUTP  OUTP  VSSA  3f    ; route to latch inputs
-CwOUTN  OUTN  VSSA  3f    ; route to latch inputs
-CwTAIL  TAIL  VSSA  2f    ; pair sources and tail drain
-CwTAILG TAILG VSSA  1f    ; local mirror gate
+XCwOUTP OUTP  VSSA  cparasitic c=3f    ; route to latch inputs
+XCwOUTN OUTN  VSSA  cparasitic c=3f    ; route to latch inputs
+XCwTAIL TAIL  VSSA  cparasitic c=2f    ; pair sources and tail drain
+XCwTAILG TAILG VSSA  cparasitic c=1f    ; local mirror gate
 
 .ends preamp

@@ -27,9 +27,9 @@ XMPL   PG     TRK    BOT    VSSA   sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p
 XMIA   VIN    TRK    BOT    VSSA   sg13_lv_nmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; holds BOT up at turn-on until XMIN conducts
 XMIN   VIN    VBOOST BOT    BOT    sg13_lv_nmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; isolated p-well on BOT keeps gate-bulk at VDDA
 
-CwTOP  TOP    VSSA   20f
-CwBOT  BOT    VSSA   10f
-CwPG   PG     VSSA   2f
+XCwTOP TOP    VSSA   cparasitic c=20f
+XCwBOT BOT    VSSA   cparasitic c=10f
+XCwPG  PG     VSSA   cparasitic c=2f
 
 * ----------------------------------------------------------------------------
 * Cascoded pull-down
@@ -41,6 +41,6 @@ XMPD   X      TRKB   VSSA   VSSA   sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p
 
 XMXH   X      TRKB   VDDA   VDDA   sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; parks X at VDDA in track
 
-CwX    X      VSSA   3f
+XCwX   X      VSSA   cparasitic c=3f
 
 .ends sampler

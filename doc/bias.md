@@ -6,7 +6,7 @@ The bias cell is a constant-gm (beta-multiplier) core built from sg13_lv devices
 
 The start-up device XMSU pulls the mirror gate P down while the core is in its zero-current state. Its gate SU is held up by the weak PMOS XMSL and pulled down by XMSS, a copy of XM1, as soon as N rises. In operation SU rests below 10 mV, and XMSU then leaks at most 14 nA (ff_hot), under 0.1 % of the core current.
 
-VCM is taken from a divider of ten equal rppd units (19.4 kOhm each) between VREFH and VREFL, four above VCM and six below, so VCM = 0.6 VREFH and the divider draws 5.1 uA. The PMOS XMVS disconnects it from VREFH. A second divider of five 3.9 kOhm units with the same ratio is switched in at both ends while PRE is high and charges VCM ten times faster. Two cap_cmim capacitors hold at least 4.1 pF on VCM at every cap corner.
+VCM is taken from a divider of ten equal rppd units (4.9 kOhm each) between VREFH and VREFL, four above VCM and six below, so VCM = 0.6 VREFH and the divider draws about 20 uA. The divider is four times stiffer than the 5 uA of the plan, because the top-plate sampler draws its boost charge from VCM at every track start (doc/failures/vcm-boost-charge.md). The PMOS XMVS disconnects it from VREFH. A second divider of five 3.9 kOhm units with the same ratio is switched in at both ends while PRE is high and speeds the first charge of VCM after release. Two cap_cmim capacitors hold at least 4.1 pF on VCM at every cap corner.
 
 ## 2. Ports
 
@@ -19,7 +19,7 @@ The cell has the following ports.
 | EN | input | enable, active high, own inverter pair |
 | PRE | input | precharge of VCM, active high, own inverter pair |
 | NBIAS | output | gate of the 2 um / 1 um NMOS reference diode |
-| VCM | output | 0.6 VREFH, 47 kOhm source resistance, 4.1 pF or more to VSSA |
+| VCM | output | 0.6 VREFH, 12 kOhm source resistance, 4.1 pF or more to VSSA |
 
 ## 3. Operation
 

@@ -111,13 +111,15 @@ The results below were obtained on this design.
 |---|---|---|
 | directed RTL testbench (frame timing, codes, offset, wake-up, power-down, reset) | `make rtl-test` | 1998 passed, 0 failed |
 | same testbench on the mapped netlist with the kit's cell models | `make synth-test` | 1998 passed, 0 failed |
-| cosimulation, PD release and three frames, every corner | `signoff sim CONFIG seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them |
-| standby current of the kit-cell netlist, PD high, CLK running | `signoff sim CONFIG standby_seq --corner ff_hot` | 4.91 uA |
+| cosimulation, PD release and three frames, every corner | `signoff sim signoff/almsar.toml seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them |
+| standby current of the kit-cell netlist, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot |
 
-The standby current of the sequencer alone is above its budget of 2.8 uA (2.5 uA of leakage and 0.3 uA for the clock pins, Almsar architecture, section 5), and above the 4.5 uA at which that section moves the sequencer behind a PMOS header. With the clock stopped the same netlist draws 4.72 uA, so leakage dominates and the clock gate adds about 0.24 uA. At tt and ss_hot the figure is 0.22 uA and 0.30 uA. If the header is added, the sequencer must see PD high until its supply is up, because the flip-flops power up in an unknown state and are cleared only by PD or RST_N.
+The standby current of the sequencer alone is above its budget of 2.8 uA (2.5 uA of leakage and 0.3 uA for the clock pins, Almsar architecture, section 5), and above the 4.5 uA at which that section moves the sequencer behind a PMOS header. With the clock stopped the same netlist draws 4.62 uA at ff_hot, so leakage dominates and the clock gate adds about 0.24 uA. If the header is added, the sequencer must see PD high until its supply is up, because the flip-flops power up in an unknown state and are cleared only by PD or RST_N.
 
 ## 8. Simulation notes
 
 Icarus applies declaration initialisers without an event, so a testbench that holds RST_N low or PD high from time zero leaves every flip-flop unknown. The reset must be asserted by an edge after time zero. In the cosimulation the shim drives every input to 0 before the first time step, which is seen as an edge.
+
+The operating point of the kit-cell netlist fails at ss_cold, where gmin and source stepping end in NaN and the transient operating point does not finish in ten minutes. The standby deck therefore starts its transient with uic, and PD with a short RST_N pulse clears every flip-flop before the measure window. At ff_hot the result is the same with and without uic.
 
 In Icarus 13.0, $isunknown on the concatenation of all outputs returned 1 after a power-down although every bit was 0 or 1. The testbench therefore tests each output on its own.

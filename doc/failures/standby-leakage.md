@@ -2,11 +2,11 @@
 
 ## 1. Symptom
 
-The kit-cell netlist draws 4.91 uA from VDDD at ff_hot with PD high and CLK running (benches/standby_seq.sp). The power-down budget (Almsar architecture, section 5) gives the sequencer 2.8 uA, its leakage and clock pins together, and the specification allows the whole macro 5 uA.
+The kit-cell netlist draws 4.86 uA from VDDD at ff_hot with PD high and CLK running (benches/standby_seq.sp). The power-down budget (Almsar architecture, section 5) gives the sequencer 2.8 uA, its leakage and clock pins together, and the specification allows the whole macro 5 uA.
 
 ## 2. Cause
 
-Leakage of the cells themselves. The same netlist draws 4.72 uA with CLK stopped, so the clock gate adds only about 0.24 uA. The 35 flip-flops carry about half of the leakage by the Liberty figures. The budget took the fast-corner leakage as 20 times the slow 125 C Liberty figure, which is 0.15 uA for this netlist, while the transistor simulation gives 32 times.
+Leakage of the cells themselves. The same netlist draws 4.62 uA with CLK stopped, so the clock gate adds only about 0.24 uA. The 35 flip-flops carry about half of the leakage by the Liberty figures. The budget took the fast-corner leakage as 20 times the slow 125 C Liberty figure, which is 0.14 uA for this netlist, while the transistor simulation gives 32 times.
 
 ## 3. Fix
 

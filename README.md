@@ -1,0 +1,86 @@
+# Almsar
+
+Almsar is a 10-bit, 1 MS/s single-ended SAR ADC hard macro for an automotive microcontroller on IHP SG13G2. It samples the input on the bottom plates of a bridge-split charge-redistribution CDAC whose upper segment is unary, and compares the main top plate with a reference-side replica array. The reference-side array carries a 16-unit test-offset capacitor that OFS_EN switches to VREFH after sampling, which shifts every code by a nominal 16 LSB, so code pairs feed USER-SMILE segmented INL estimation without a linear stimulus. The macro is power-gated between bursts and returns a correct code within 2 us of leaving power-down.
+
+The analog blocks are hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. The sequencer is synthesisable SystemVerilog, which runs in every transistor testbench through ngspice's d_cosim with Icarus.
+
+## 1. Block diagram
+
+The blocks and their main signals are shown below.
+
+```
+              VREFH VREFL                          VDDA
+                 |    |                              |
+ VIN --+---[32 input switches, gate VBOOST]---+   bias: constant-gm core, start-up,
+       |                                      |   EN, PRE, VCM divider
+   sampler (VIN) -> VBOOST   sampler (VCM) -> VBTOP      | NBIAS        | VCM
+                                              v          v              v
+   almsar_seq --UP[35:0], TRACK, TOP--> cdac_drive --> cdac_array --TOPM--> preamp --> latch
+   (16 CLK      --OFS------------------> offset drive -> replica  --TOPR-->             |
+    a code)  <------------------------------------------------------------- CMP --------+
+       |--> DOUT[9:0], DVALID, DOFS
+```
+
+The files are listed below. Each analog block is one subcircuit in its own file.
+
+| File | Contents |
+|---|---|
+| spice/bias.spice | constant-gm bias with start-up, power-down and VCM precharge, 20 uA VCM divider |
+| spice/sampler.spice | bootstrapped gate driver with cascoded pull-down (two instances) |
+| spice/cdac_drive.spice | element drivers, input switches, VCM and VREFL switches, sampler delay |
+| spice/cdac_array.spice | main and replica arrays of 64 units of 25.6 fF, bridge 25.81 fF, dummies |
+| spice/preamp.spice | resistively loaded NMOS pair with explicit output load capacitors |
+| spice/latch.spice | StrongARM latch with SR output latch |
+| spice/almsar_core.spice, spice/almsar.spice | analog core, and the macro with the sequencer |
+| rtl/almsar_seq.sv | sequencer |
+| spice/sequencer_cosim.spice | sequencer RTL in d_cosim with logic bridges |
+| benches/ | ngspice testbenches |
+| scripts/ | measurement scripts of the testbenches |
+
+## 2. Pins
+
+The macro has the following pins. Logic pins swing between VSSD and VDDD.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | sequencer supply, same voltage as VDDA |
+| VREFH, VREFL | input | references, 1.0 V and 0 V |
+| VIN | input | input, VREFL to VREFH |
+| CLK | input | 16 MHz, 16 cycles a code, running in power-down too |
+| RST_N | input | asynchronous reset, active low |
+| PD | input | power-down, active high, asynchronous |
+| OFS_EN | input | test offset enable, taken at cycle 0 of each frame |
+| DOUT[9:0] | output | code, straight binary |
+| DVALID | output | high for one CLK cycle when DOUT is new |
+| DOFS | output | DOUT was converted with the test offset |
+
+## 3. Results
+
+The figures below come from one run of `signoff run signoff/almsar.toml` on the schematics with estimated wire loads (no layout is extracted yet). Each is the worst over the corners that its row covers, and the corner is named.
+
+RESULTS_TABLE
+
+The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+The sequencer maps to 35 flip-flops (sg13g2_dfrbpq_1) and 143 other cells, two sg13g2_lgcp_1 clock gates among them, with no other latch (`make synth`, typical Liberty).
+
+## 4. Tools and set-up
+
+The project needs the sign-off command `signoff`, which runs the testbenches at the corners of signoff/almsar.limits.toml and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3 with pytest, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
+
+On a fresh machine, one conversion run at the typical corner (eight levels and six upper-segment edges, about 10 CPU-minutes) is
+
+    make convert-tt
+
+and the whole CI (build, tests, sign-off, pending list) is
+
+    bash .ci/run
+
+The project's own tests (measurement scripts, RTL testbenches on the RTL and on the mapped netlist) run with
+
+    make test
+
+## 5. Status
+
+The whole converter converts at every corner on transistors, and the model, the linearity testbench, the drawn array, the sequencer flow and the datasheet are not built yet. The design review and its coverage are in doc/design_review.rst, and each design failure met so far has a short note in doc/failures/.
