@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import pytest
+from printed import figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "convert_codes.py")
@@ -38,13 +39,6 @@ def write_bench(path, codes, vdd=VDD, period=1000):
 def run(args):
     return subprocess.run([sys.executable, SCRIPT] + args, capture_output=True, text=True)
 
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
 
 
 def levels_arg():

@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import pytest
+from printed import figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "offset_steps.py")
@@ -57,13 +58,6 @@ def run(path, levels):
                            "--first-frame", str(FIRST), "--levels", str(levels)],
                           capture_output=True, text=True)
 
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        key, _, value = line.partition(" = ")
-        values[key] = float(value)
-    return values
 
 
 def test_known_steps_in_lsb_of_each_frame(tmp_path):

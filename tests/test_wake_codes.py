@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import pytest
+from printed import figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "wake_codes.py")
@@ -43,26 +44,18 @@ def run(path, *extra):
                           capture_output=True, text=True)
 
 
-def figure(output, name):
-    for line in output.splitlines():
-        key, _, value = line.partition(" = ")
-        if key == name:
-            return float(value)
-    raise AssertionError(f"{name} not printed")
-
-
 def test_first_code_correct(tmp_path):
     data = tmp_path / "wake.dat"
     write_wake(data, 0.3e-6, [428, 429, 429])
     result = run(data)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "first_code_us") == pytest.approx(1.47, abs=0.002)
+    assert figures(result.stdout)["first_code_us"] == pytest.approx(1.47, abs=0.002)
 
 
 def test_first_code_wrong_takes_the_second(tmp_path):
     data = tmp_path / "wake.dat"
     write_wake(data, 0.3e-6, [440, 429, 429])
-    assert figure(run(data).stdout, "first_code_us") == pytest.approx(2.47, abs=0.002)
+    assert figures(run(data).stdout)["first_code_us"] == pytest.approx(2.47, abs=0.002)
 
 
 def test_tolerance_is_two_codes_either_side(tmp_path):
@@ -70,14 +63,14 @@ def test_tolerance_is_two_codes_either_side(tmp_path):
     write_wake(low, 0.3e-6, [427, 429, 429])
     high = tmp_path / "high.dat"
     write_wake(high, 0.3e-6, [432, 429, 429])
-    assert figure(run(low).stdout, "first_code_us") == pytest.approx(1.47, abs=0.002)
-    assert figure(run(high).stdout, "first_code_us") == pytest.approx(2.47, abs=0.002)
+    assert figures(run(low).stdout)["first_code_us"] == pytest.approx(1.47, abs=0.002)
+    assert figures(run(high).stdout)["first_code_us"] == pytest.approx(2.47, abs=0.002)
 
 
 def test_measured_from_release(tmp_path):
     data = tmp_path / "wake.dat"
     write_wake(data, 0.1e-6, [429, 429, 429])
-    assert figure(run(data).stdout, "first_code_us") == pytest.approx(1.67, abs=0.002)
+    assert figures(run(data).stdout)["first_code_us"] == pytest.approx(1.67, abs=0.002)
 
 
 def test_too_few_codes_fail(tmp_path):

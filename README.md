@@ -57,9 +57,36 @@ The macro has the following pins. Logic pins swing between VSSD and VDDD.
 
 ## 3. Results
 
-The figures below come from one run of `signoff run signoff/almsar.toml` on the schematics with estimated wire loads (no layout is extracted yet). Each is the worst over the corners that its row covers, and the corner is named.
+Every figure comes from the schematics with estimated wire loads, because no layout is extracted yet. The table below gives each row at each corner. Rows of the specification come first, then the project's own rows.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.651 |
+| wake | wake.first_code_us (us) | at most 2 | 1.470 | 1.470 | 1.470 | 1.470 |
+| standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.47 (missed) |
+| active_current | convert.active_ua (uA) | at most 200 at tt | 112.3 | 73.5 | 118.7 | 181.9 |
+| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.035 | | | |
+| bias_startup | bias.powerup_us (us) | at most 1 | 0.040 | 0.043 | 0.069 | 0.041 |
+| bias_loop | bias.loop_gain | at most 0.8 | 0.528 | 0.537 | 0.545 | 0.538 |
+| logic_reset | logic.unknown_outputs | 0 | 0 | | | |
+| dnl, sndr, inl_corrected, model_agreement, logic_bench, flow rows | | | not built | | | |
+| bridge_min | convert.bridge_min_v (V) | at least -0.05 | -0.026 | -0.021 | -0.022 | -0.043 |
+| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.14 | 0.25 | 0.26 | 0.07 |
+| bias_vcm | bias.vcm_error_mv (mV) | at most 10 | 0.001 | 0.001 | 0.001 | 0.001 |
+| sampler_stress | sampler.stress_v (V) | at most 1.65 | 1.423 | 1.445 | 1.376 | 1.500 |
+| sampler_drive | sampler.boost_vdda | at least 0.85 | 0.906 | 0.910 | 0.910 | 0.891 |
+| sampler_turn_on | sampler.ton_ns (ns) | at most 5 | 0.63 | 1.02 | 1.02 | 0.44 |
+| comparator_pole | comparator.pole_mhz (MHz) | 45 to 110 | 65.9 | 58.1 | 62.0 | 74.9 |
+| comparator_noise | comparator.noise_lsb (LSB, estimate from .noise) | at most 0.17 | 0.095 | 0.065 | 0.123 | 0.148 |
+| comparator_gain | comparator.gain | at least 8 (missed) | 6.65 | 7.96 | 4.95 | 5.23 |
+| comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.93 | 4.28 | 2.82 | 0.55 |
+| offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 16.07, 16.10 | | | |
+| offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
+| offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
+
+All figures except standby come from `signoff run signoff/almsar.toml` (SIGNOFF OPEN). The standby figures come from `signoff sim signoff/almsar.toml standby --corner C`, one run for each corner. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
+
+One convert run at tt (14 frames, 14.85 us) took 10.0 CPU-minutes on one ngspice thread, the offset run 11.6, a wake run 2.8 and a standby run 2.5. A whole `signoff run` took 18 minutes of wall time on 8 cores.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -35,7 +35,7 @@ The bias testbench runs three copies of the cell, each loading NBIAS with a 12 u
 - Wake-up. EN rises after 2 us of power-down, PRE is high for 0.3 us, and the two top plates are connected through 2 kOhm NMOS switches 0.15 us after EN. vcm_error_mv compares VCM 0.75 us after EN with its value 3.5 us later. idle_ua is the VDDA and VREFH current in power-down.
 - Loop gain. Two AC current injections at N and P give the loop gain T = Znp Zpn / (Znn Zpp), which equals the gain around the loop cut at either node with its loading kept. loop_gain is the peak of |T| from 1 kHz to 10 GHz. Cutting the gates of XM2 in a scratch copy of the cell gave the same figure to four digits.
 
-The results below come from the schematic with estimated wire loads.
+The results below come from `signoff sim signoff/almsar.toml bias --corner C`, one run for each corner, on the schematic with estimated wire loads.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|

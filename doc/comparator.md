@@ -35,7 +35,7 @@ EN low turns off the PMOS header above the loads, pulls the local tail gate to V
 
 ## 4. Performance
 
-The figures below come from benches/comparator.sp on the schematic with estimated wire loads. The limits are those of the Almsar architecture (section 4, Blocks), and pole_mhz and noise_lsb are rows of the project.
+The figures below come from `signoff sim signoff/almsar.toml comparator --corner C` (benches/comparator.sp), one run for each corner, on the schematic with estimated wire loads. The limits are those of the Almsar architecture (section 4, Blocks), and pole_mhz and noise_lsb are rows of the project.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

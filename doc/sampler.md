@@ -27,7 +27,7 @@ Only the gate-to-bulk voltage of the sampling switches themselves exceeds the ra
 
 The sampler testbench runs both instances for two conversions at 16 MHz timing (track 281 ns, hold 719 ns). The input instance takes VIN = VREFH through 1 kOhm with 10 pF at the pin, and its 32 switches charge 25 fF bottom plates that are reset to VSSA in hold. The top-plate instance takes VIN from a 0.6 V node with 48 kOhm and 4 pF, and its two 4 um switches charge 0.9 pF top plates from 0 V. stress_v is the largest voltage over time between any two terminals of every device in both instances and of the 34 switches, the gate-to-bulk pair of the switches excepted. boost_v is the smallest VBOOST - VIN from 5 ns after TRACK rises to the end of track, and ton_ns runs from TRACK at mid-supply to VBOOST at 90 % of its settled value.
 
-The results below come from the schematic with estimated wire loads.
+The results below come from `signoff sim signoff/almsar.toml sampler --corner C`, one run for each corner, on the schematic with estimated wire loads.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
