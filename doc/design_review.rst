@@ -5,7 +5,7 @@ Almsar design review
 1. Findings on the plan
 =======================
 
-The plan was reviewed before any design work, by working concrete cases through it. The table below lists each fault that was shown, how the design answers it, and the bench or run that covers it. Items marked pending stand in signoff/pending until their part is built.
+The table below lists the faults found in the plan before design work began, each shown by a concrete failing case, with the fix and the bench or run that covers it. Items marked pending stand in signoff/pending until their part is built.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before any design work, by working concrete cases through 
 2. Cases from a second reading
 ==============================
 
-A second reading of the plan found the cases below. Each was checked with the shortest simulation that shows it, or written into the part that will carry it.
+A second reading of the plan found the cases below. Cases 11 to 13 are covered by the convert and offset testbenches, and cases 14 and 15 are written into the parts that will carry them, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ A second reading of the plan found the cases below. Each was checked with the sh
    * - 11
      - TOP falls one cycle before TRACK, so for 62.5 ns the floating top plate follows VIN. An input step from 0.95 V to 0.05 V after the sampling instant drives TOPM below VSSA, where the VCM switch and its junction conduct.
      - serious
-     - The input switches open about 2 ns after TOP falls (SAMP, a delayed copy of TOP inside cdac_drive, drives the input sampler), and the bottom plates float until the first trial.
+     - The input switches open about 3 ns after TOP falls (SAMP, a delayed copy of TOP inside cdac_drive, drives the input sampler), and the bottom plates float until the first trial.
      - convert, where every level steps 10 ns after the sampling instant of the frame before, including 0.9186 to 0.0442
    * - 12
      - The eight levels share their low seven bits, so upper-segment settling errors change no code.

@@ -63,7 +63,7 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 |---|---|---|---|---|---|---|
 | conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.651 |
 | wake | wake.first_code_us (us) | at most 2 | 1.470 | 1.470 | 1.470 | 1.470 |
-| standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.47 (missed) |
+| standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.48 (missed) |
 | active_current | convert.active_ua (uA) | at most 200 at tt | 112.3 | 73.5 | 118.7 | 181.9 |
 | offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.035 | | | |
 | bias_startup | bias.powerup_us (us) | at most 1 | 0.040 | 0.043 | 0.069 | 0.041 |
@@ -84,9 +84,9 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 | offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
 | offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
 
-All figures except standby come from `signoff run signoff/almsar.toml` (SIGNOFF OPEN). The standby figures come from `signoff sim signoff/almsar.toml standby --corner C`, one run for each corner. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
+All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
 
-One convert run at tt (14 frames, 14.85 us) took 10.0 CPU-minutes on one ngspice thread, the offset run 11.6, a wake run 2.8 and a standby run 2.5. A whole `signoff run` took 18 minutes of wall time on 8 cores.
+One convert run at tt (14 frames, 14.85 us) took 10.0 CPU-minutes on one ngspice thread, the offset run 11.6, a wake run 2.8 and a standby run 2.5. The whole CI took 16.5 minutes of wall time on 8 cores.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

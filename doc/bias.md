@@ -35,13 +35,13 @@ The bias testbench runs three copies of the cell, each loading NBIAS with a 12 u
 - Wake-up. EN rises after 2 us of power-down, PRE is high for 0.3 us, and the two top plates are connected through 2 kOhm NMOS switches 0.15 us after EN. vcm_error_mv compares VCM 0.75 us after EN with its value 3.5 us later. idle_ua is the VDDA and VREFH current in power-down.
 - Loop gain. Two AC current injections at N and P give the loop gain T = Znp Zpn / (Znn Zpp), which equals the gain around the loop cut at either node with its loading kept. loop_gain is the peak of |T| from 1 kHz to 10 GHz. Cutting the gates of XM2 in a scratch copy of the cell gave the same figure to four digits.
 
-The results below come from `signoff sim signoff/almsar.toml bias --corner C`, one run for each corner, on the schematic with estimated wire loads.
+The results below come from the bias bench in one `signoff run signoff/almsar.toml`, on the schematic with estimated wire loads.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | powerup_us | 0.040 | 0.043 | 0.068 | 0.042 | 1.0 max |
 | loop_gain | 0.528 | 0.537 | 0.545 | 0.538 | 0.8 max |
-| vcm_error_mv | 1.12 | 1.86 | 2.01 | 0.40 | 10 max |
+| vcm_error_mv | 0.001 | 0.001 | 0.001 | 0.001 | 10 max |
 | core_ua | 10.2 | 6.2 | 11.4 | 17.5 | |
 | idle_ua | 0.0007 | 0.00004 | 0.005 | 0.077 | |
 | wake_us | 0.041 | 0.042 | 0.068 | 0.042 | |

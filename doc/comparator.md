@@ -35,26 +35,26 @@ EN low turns off the PMOS header above the loads, pulls the local tail gate to V
 
 ## 4. Performance
 
-The figures below come from `signoff sim signoff/almsar.toml comparator --corner C` (benches/comparator.sp), one run for each corner, on the schematic with estimated wire loads. The limits are those of the Almsar architecture (section 4, Blocks), and pole_mhz and noise_lsb are rows of the project.
+The figures below come from the comparator bench (benches/comparator.sp) in one `signoff run signoff/almsar.toml`, on the schematic with estimated wire loads. The limits are those of the Almsar architecture (section 4, Blocks), and pole_mhz and noise_lsb are rows of the project.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| pole_mhz (row) | 45 to 110 | 65.9 | 58.2 | 62.1 | 74.8 |
-| noise_lsb (row) | at most 0.17 | 0.095 | 0.065 | 0.123 | 0.144 |
+| pole_mhz (row) | 45 to 110 | 65.9 | 58.1 | 62.0 | 74.9 |
+| noise_lsb (row) | at most 0.17 | 0.095 | 0.065 | 0.123 | 0.148 |
 | preamp_noise_lsb | | 0.077 | 0.058 | 0.100 | 0.107 |
-| latch_noise_lsb | | 0.057 | 0.028 | 0.072 | 0.096 |
+| latch_noise_lsb | | 0.057 | 0.028 | 0.072 | 0.101 |
 | gain | at least 8 | 6.65 | 7.96 | 4.95 | 5.23 |
-| decision_ns | 5 at ss_hot | 0.93 | 4.27 | 2.81 | 0.55 |
+| decision_ns | 5 at ss_hot | 0.93 | 4.28 | 2.82 | 0.55 |
 | wrong_decisions | 0 | 0 | 0 | 0 | 0 |
 | recovery_ns | 20 | 13.3 | 14.8 | 14.2 | 11.9 |
 | tail_ua | 40 to 80 | 56.5 | 52.3 | 56.4 | 60.5 |
 | tail_vds_v | 0.1 at ss_cold | 0.280 | 0.202 | 0.283 | 0.374 |
-| latch_ua | about 3 | 1.41 | 1.26 | 1.30 | 1.68 |
+| latch_ua | about 3 | 1.41 | 1.27 | 1.30 | 1.67 |
 | powerdown_na | | 0.99 | 0.23 | 4.9 | 166 |
 | coupling | | 0.879 | 0.866 | 0.890 | 0.891 |
 | kickback_lsb | | 0.044 | 0.020 | 0.024 | 0.057 |
 
-The gain is below 8 at every corner but ss_cold, where it is 7.96. The cause and the options are given in the failure note on the preamplifier gain. The noise and decision limits are met with this gain.
+The gain is below 8 at every corner, from 4.95 at ss_hot to 7.96 at ss_cold. The cause and the options are given in the failure note on the preamplifier gain. The noise and decision limits are met with this gain.
 
 ## 5. Testbench
 

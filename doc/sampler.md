@@ -27,14 +27,14 @@ Only the gate-to-bulk voltage of the sampling switches themselves exceeds the ra
 
 The sampler testbench runs both instances for two conversions at 16 MHz timing (track 281 ns, hold 719 ns). The input instance takes VIN = VREFH through 1 kOhm with 10 pF at the pin, and its 32 switches charge 25 fF bottom plates that are reset to VSSA in hold. The top-plate instance takes VIN from a 0.6 V node with 48 kOhm and 4 pF, and its two 4 um switches charge 0.9 pF top plates from 0 V. stress_v is the largest voltage over time between any two terminals of every device in both instances and of the 34 switches, the gate-to-bulk pair of the switches excepted. boost_v is the smallest VBOOST - VIN from 5 ns after TRACK rises to the end of track, and ton_ns runs from TRACK at mid-supply to VBOOST at 90 % of its settled value.
 
-The results below come from `signoff sim signoff/almsar.toml sampler --corner C`, one run for each corner, on the schematic with estimated wire loads.
+The results below come from the sampler bench in one `signoff run signoff/almsar.toml`, on the schematic with estimated wire loads.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| stress_v | 1.423 | 1.447 | 1.377 | 1.495 | 1.65 max |
-| boost_v | 1.087 | 0.984 | 0.984 | 1.175 | |
-| boost_vdda | 0.906 | 0.911 | 0.911 | 0.890 | 0.85 min |
-| ton_ns | 0.63 | 1.02 | 1.02 | 0.45 | 5 max |
+| stress_v | 1.423 | 1.445 | 1.376 | 1.500 | 1.65 max |
+| boost_v | 1.087 | 0.983 | 0.983 | 1.176 | |
+| boost_vdda | 0.906 | 0.910 | 0.910 | 0.891 | 0.85 min |
+| ton_ns | 0.63 | 1.02 | 1.02 | 0.44 | 5 max |
 | idle_ua | 0.001 | 0.0001 | 0.004 | 0.164 | |
 
 idle_ua is the VDDA current of both instances in hold. The largest stress is on XMCS (drain to source, at hold entry) at tt and both ss corners, and on XMCH (gate to source) at ff_hot. A run with a 20 ps step limit gave the same stress to four digits.
