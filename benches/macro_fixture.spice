@@ -1,0 +1,45 @@
+* ============================================================================
+* macro_fixture.spice   supplies, clock and loads of the macro testbenches
+* ============================================================================
+* Rising CLK edges at 20 ns + n 62.5 ns. PD falls at 300 ns, the release
+* synchroniser lets go at 395 ns and the first frame starts at 895 ns, so
+* frame k samples at 1.05125 us + k us and its DVALID rises at 1.770 us + k us.
+* A deck adds OFS_EN (node ofs_en) and the input source behind 1 kOhm and the
+* 10 pF pin (node vin).
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+VDDA   vdda  0 {vdd}
+VDDD   vddd  0 {vdd}
+VREFH  vrefh_src 0 {vrefh}
+RREFH  vrefh_src vrefh 1
+VREFL  vrefl 0 0
+
+* ----------------------------------------------------------------------------
+* Clock and control
+* ----------------------------------------------------------------------------
+VCLK   clk   0 PULSE(0 {vdd} 20n 100p 100p 31.15n 62.5n)
+VRST   rst_n 0 PWL(0 0 50n 0 50.1n {vdd})
+VPD    pd    0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
+
+* ----------------------------------------------------------------------------
+* Macro and output loads
+* ----------------------------------------------------------------------------
+XDUT   vdda 0 vddd 0 vrefh vrefl vin clk rst_n pd ofs_en
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dvalid dofs almsar
+CL0 dout0 0 5f
+CL1 dout1 0 5f
+CL2 dout2 0 5f
+CL3 dout3 0 5f
+CL4 dout4 0 5f
+CL5 dout5 0 5f
+CL6 dout6 0 5f
+CL7 dout7 0 5f
+CL8 dout8 0 5f
+CL9 dout9 0 5f
+CLV dvalid 0 5f
+CLO dofs 0 5f
+
+* Top plates and bridge nodes float in power-down and leak to VSSA
+.ic v(xdut.xcore.topm)=0 v(xdut.xcore.topr)=0 v(xdut.xcore.brgm)=0 v(xdut.xcore.brgr)=0
