@@ -1,11 +1,11 @@
 * ============================================================================
 * macro_fixture.spice   supplies, clock and loads of the macro testbenches
 * ============================================================================
-* Rising CLK edges at 20 ns + n 62.5 ns. PD falls at 300 ns, the release
-* synchroniser lets go at 395 ns and the first frame starts at 895 ns, so
-* frame k samples at 1.05125 us + k us and its DVALID rises at 1.770 us + k us.
-* A deck adds OFS_EN (node ofs_en) and the input source behind 1 kOhm and the
-* 10 pF pin (node vin).
+* Rising CLK edges at 20 ns + n 62.5 ns. PD falls at pd_fall, which a deck
+* sets. With pd_fall = 300 ns the release synchroniser lets go at 395 ns and
+* the first frame starts at 895 ns, so frame k samples at 1.05125 us + k us and
+* its DVALID rises at 1.770 us + k us. A deck also adds OFS_EN (node ofs_en)
+* and the input source behind 1 kOhm and the 10 pF pin (node vin).
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -21,7 +21,7 @@ VREFL  vrefl 0 0
 * ----------------------------------------------------------------------------
 VCLK   clk   0 PULSE(0 {vdd} 20n 100p 100p 31.15n 62.5n)
 VRST   rst_n 0 PWL(0 0 50n 0 50.1n {vdd})
-VPD    pd    0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
+VPD    pd    0 PWL(0 {vdd} {pd_fall} {vdd} {pd_fall + 1e-10} 0)
 
 * ----------------------------------------------------------------------------
 * Macro and output loads

@@ -7,6 +7,7 @@ Almsar offset testbench: test-offset step at eight levels
 .include $ROOT/spice/almsar_core.spice
 .include $ROOT/spice/almsar.spice
 
+.param pd_fall = 300n
 .include $ROOT/benches/macro_fixture.spice
 
 * ----------------------------------------------------------------------------

@@ -7,6 +7,11 @@ Almsar wake testbench: first codes after power-down release
 .include $ROOT/spice/almsar_core.spice
 .include $ROOT/spice/almsar.spice
 
+* PD falls just after the rising CLK edge at 332.5 ns, the worst phase for
+* the release synchroniser, so the first frame starts one cycle later than in
+* the other macro testbenches (at 957.5 ns) and frame k samples at 1.11375 us
+* + k us.
+.param pd_fall = 332.7n
 .include $ROOT/benches/macro_fixture.spice
 
 * ----------------------------------------------------------------------------
@@ -26,7 +31,7 @@ CPIN   vin 0 10p
 * Measures are control commands: a .meas line would make batch ngspice run
 * the transient once more, and Icarus cannot be started twice in one process.
 .option method=gear reltol=1e-4
-.tran 0.5n 3.85u
+.tran 0.5n 4.9u
 
 .control
 set num_threads=1
@@ -34,9 +39,9 @@ set wr_singlescale
 set wr_vecnames
 save dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 pd xdut.xcore.vcm
 run
-* VCM at the first and third sampling instants
-meas tran vcm_first find v(xdut.xcore.vcm) at=1.05125u
-meas tran vcm_final find v(xdut.xcore.vcm) at=3.05125u
+* VCM at the first and fourth sampling instants
+meas tran vcm_first find v(xdut.xcore.vcm) at=1.11375u
+meas tran vcm_final find v(xdut.xcore.vcm) at=4.11375u
 let vcm_error_mv = abs(vcm_first - vcm_final) * 1000
 echo "vcm_error_mv = $&vcm_error_mv"
 wrdata wake.dat v(pd) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
