@@ -25,7 +25,7 @@ COSIM_RTL   := rtl/almsar_seq_cosim.sv $(SEQ_RTL)
 SEQ_TB      := tests/rtl/almsar_seq_tb.sv
 RESET_TB    := tests/rtl/almsar_seq_reset_tb.sv
 
-.PHONY: all rtl rtl-test logic-reset synth synth-test test convert-tt signoff clean
+.PHONY: all rtl rtl-test logic-reset synth synth-test test convert-tt crossed signoff clean
 .DELETE_ON_ERROR:
 
 all: rtl synth
@@ -82,8 +82,31 @@ synth-test: $(SYNTH_DIR)/almsar_seq_tb.vvp
 test: rtl-test synth-test
 	$(PYTHON) -m pytest -q tests
 
+# signoff sim also exits non-zero for rows that no bench serves yet, so the
+# conversion is judged by signoff's own line for the row conversion_tt.
 convert-tt: all
-	signoff sim signoff/almsar.toml convert --corner tt
+	signoff sim signoff/almsar.toml convert --corner tt --out $(BUILD)/convert-tt \
+	    | tee $(BUILD)/convert-tt.log || true
+	grep -q '^row conversion_tt, met' $(BUILD)/convert-tt.log
+
+# -----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# -----------------------------------------------------------------------------
+CROSSED_CORNERS := ss_cold_hv ff_hot_lv ff_cold ff_cold_lv \
+                   tt_passive_wcs tt_passive_bcs ss_hot_passive_bcs ff_hot_passive_wcs
+CROSSED_BENCHES := bias sampler comparator
+CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),$(BUILD)/crossed/$(bench).$(corner).log))
+
+# A run that misses a row still leaves its log, and the summary lists the miss
+crossed: $(CROSSED_RUNS)
+	cat $(CROSSED_RUNS) | grep -E '^(row |run failed|[a-z_]+ [a-z_]+: )' > $(BUILD)/crossed/summary.txt
+	cat $(BUILD)/crossed/summary.txt
+
+$(BUILD)/crossed/%.log: all
+	@mkdir -p $(BUILD)/crossed
+	signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	    --out $(BUILD)/crossed/$* > $@.tmp 2>&1 || echo "run failed: $*" >> $@.tmp
+	mv $@.tmp $@
 
 signoff: all
 	signoff run signoff/almsar.toml

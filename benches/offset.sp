@@ -48,8 +48,11 @@ CPIN   vin 0 10p
 * ----------------------------------------------------------------------------
 * No .meas lines: one would make batch ngspice run the transient once more,
 * and Icarus cannot be started twice in one process.
-.option method=gear reltol=1e-4
-.tran 0.5n 16.85u
+* KLU and a 5 ns step ceiling leave every code as it was. reltol stays at
+* 1e-4, because 1e-3 moved a code of the offset testbench (see the note on
+* the CI time-out).
+.option method=gear reltol=1e-4 klu
+.tran 0.5n 16.85u 0 5n
 
 .control
 set num_threads=1
