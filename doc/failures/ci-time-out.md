@@ -21,7 +21,7 @@ The settings were tried on the wake testbench at tt, four runs side by side (CPU
 | reltol=1e-4, KLU, 0.5 ns | 204 | same |
 | reltol=1e-4, KLU, 5 ns (adopted) | 166 | same |
 
-The adopted settings were then run on convert at all four corners and offset at tt, and compared with the signoff run of the previous commit. Every one of the 56 convert codes and 16 offset codes is unchanged, residual_lsb is unchanged at every corner (0.475, 0.436, 0.475 and 0.651 LSB), active_ua moves by at most 0.02 uA, bridge_min_v by less than 1 uV, and the offset steps by at most 0.0024 LSB (step_spread_lsb 0.0354 before, 0.0349 after), each far inside a tenth of its margin.
+The adopted settings were then run on convert at all four corners and offset at tt, and compared with a `signoff run` of the first cut (commit aef6440) on the same machine. Every one of the 56 convert codes and 16 offset codes is unchanged, residual_lsb is unchanged at every corner (0.475, 0.436, 0.475 and 0.651 LSB), active_ua moves by at most 0.02 uA, bridge_min_v by less than 1 uV, and the offset steps by at most 0.0024 LSB (step_spread_lsb 0.0354 before, 0.0349 after), each far inside a tenth of its margin.
 
 ## Settings that were not adopted
 
