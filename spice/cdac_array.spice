@@ -225,53 +225,4 @@ XCD49  VSSA VSSA cap_cmim w=4.08u l=4.08u
 XCD50  VSSA VSSA cap_cmim w=4.08u l=4.08u
 XCD51  VSSA VSSA cap_cmim w=4.08u l=4.08u
 
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-* TopMetal1 straps in the channels, mostly shielded by the Metal5 plates
-XWTOPM TOPM VSSA cparasitic c=20f
-XWTOPR TOPR VSSA cparasitic c=20f
-* lower-block strap and exit wire to the reset switch
-XWBRGM BRGM VSSA cparasitic c=5.6f
-XWBRGR BRGR VSSA cparasitic c=5.6f
-* bottom plates: 0.5 fF of Metal5 plate a unit plus 1.5 fF of route to the edge
-XWBM0   BM0   VSSA cparasitic c=2.0f
-XWBM1   BM1   VSSA cparasitic c=2.0f
-XWBM2   BM2   VSSA cparasitic c=2.0f
-XWBM3   BM3   VSSA cparasitic c=2.0f
-XWBM4   BM4   VSSA cparasitic c=2.0f
-XWBM5   BM5   VSSA cparasitic c=2.0f
-XWBM6   BM6   VSSA cparasitic c=2.0f
-XWBM7   BM7   VSSA cparasitic c=2.0f
-XWBM8   BM8   VSSA cparasitic c=2.0f
-XWBM9   BM9   VSSA cparasitic c=2.0f
-XWBM10  BM10  VSSA cparasitic c=2.0f
-XWBM11  BM11  VSSA cparasitic c=2.0f
-XWBM12  BM12  VSSA cparasitic c=2.0f
-XWBM13  BM13  VSSA cparasitic c=2.0f
-XWBM14  BM14  VSSA cparasitic c=2.0f
-XWBM15  BM15  VSSA cparasitic c=2.0f
-XWBM16  BM16  VSSA cparasitic c=2.0f
-XWBM17  BM17  VSSA cparasitic c=2.0f
-XWBM18  BM18  VSSA cparasitic c=2.0f
-XWBM19  BM19  VSSA cparasitic c=2.0f
-XWBM20  BM20  VSSA cparasitic c=2.0f
-XWBM21  BM21  VSSA cparasitic c=2.0f
-XWBM22  BM22  VSSA cparasitic c=2.0f
-XWBM23  BM23  VSSA cparasitic c=2.0f
-XWBM24  BM24  VSSA cparasitic c=2.0f
-XWBM25  BM25  VSSA cparasitic c=2.0f
-XWBM26  BM26  VSSA cparasitic c=2.0f
-XWBM27  BM27  VSSA cparasitic c=2.0f
-XWBM28  BM28  VSSA cparasitic c=2.0f
-XWBM29  BM29  VSSA cparasitic c=2.0f
-XWBM30  BM30  VSSA cparasitic c=2.0f
-XWBM31  BM31  VSSA cparasitic c=9.5f
-XWBM32  BM32  VSSA cparasitic c=5.5f
-XWBM33  BM33  VSSA cparasitic c=3.5f
-XWBM34  BM34  VSSA cparasitic c=2.5f
-XWBM35  BM35  VSSA cparasitic c=2.0f
-XWBS    BS    VSSA cparasitic c=2.0f
-XWBOFS  BOFS  VSSA cparasitic c=9.5f
-
 .ends cdac_array
