@@ -31,7 +31,7 @@ STRAP      = 2000           # TopMetal1 strap width
 SPINE      = 2000           # TopMetal2 width
 COLUMNS    = 16
 ROWS       = 8
-TRACK      = 500            # Metal3 track pitch under a column
+TRACK      = 450            # Metal3 track pitch under a column
 ROUTE      = 200            # Metal3 and Metal2 width
 BUS        = 400
 BUS_PITCH  = 1000
@@ -180,9 +180,9 @@ class Array:
     # ------------------------------------------------------------------
     def shields(self):
         half = UNIT // 2 + PLATE
-        inset = 300
+        inset = -500
         left, right = self.x(-1) - 1800, self.x(COLUMNS) + 1800
-        exit_x = self.x(EXIT_COL) + 2000
+        exit_x = track(EXIT_COL, None)
         for row in range(-1, ROWS):
             bottom = self.y(row) + half + inset
             top = self.y(row + 1) - half - inset
@@ -195,8 +195,25 @@ class Array:
                 self.via("Via4", x, (bottom + top) // 2, 190)
         # Routes pass under both bridges, whose Metal5 is TOPM or TOPR
         for column, row in (MAIN_BRIDGE, REF_BRIDGE):
-            self.box("Metal4", self.x(column) - 2300, self.y(row) - half - inset - 10,
-                     self.x(column) + 2300, self.y(row) + half + inset + 10)
+            self.box("Metal4", self.x(column) - 2300, self.y(row) - half,
+                     self.x(column) + 2300, self.y(row) + half)
+
+    # ------------------------------------------------------------------
+    # Grounded Metal5 bars between a bridge plate and its active neighbours
+    # ------------------------------------------------------------------
+    def guards(self):
+        inner, outer = 3150, 3750
+        for (column, row), sides in ((MAIN_BRIDGE, "tbr"), (REF_BRIDGE, "tl")):
+            x, y = self.x(column), self.y(row)
+            bars = {"t": (x - outer, y + inner, x + outer, y + outer),
+                    "b": (x - outer, y - outer, x + outer, y - inner),
+                    "r": (x + inner, y - outer, x + outer, y + outer),
+                    "l": (x - outer, y - outer, x - inner, y + outer)}
+            for side in sides:
+                self.box("Metal5", *bars[side])
+                left, bottom, right, top = bars[side]
+                for vx, vy in ((left + 300, bottom + 300), (right - 300, top - 300)):
+                    self.via("Via4", vx, vy, 190)
 
     # ------------------------------------------------------------------
     # Top plates on TopMetal1
@@ -306,22 +323,22 @@ class Array:
                 self.label("Metal3", net, x, end)
 
         for (column, row), (_, net) in sorted(plan.items()):
-            x = self.x(column) - 2000 + row * TRACK
+            x = track(column, row)
             y = self.y(row)
             self.via("Via4", x, y, 190)
             self.box("Metal4", x - 250, y - 250, x + 250, y + 250)
             self.via("Via3", x, y, 190)
             route(net, x, y)
 
-        # BRGM leaves row 3 down through the 2-3 gap on the last track
+        # BRGM leaves row 3 down through the 2-3 gap, between two VREFL tracks
         x0, y0 = self.x(EXIT_COL), self.y(3)
         edge = UNIT // 2 - TOP_INSET
         stub_bottom = y0 - 3950
         via1_y = stub_bottom + 630
-        x = x0 + 2000
-        self.box("TopMetal1", x0 - 500, stub_bottom, x0 + 1500, y0 - edge + 10)
-        self.via("TopVia1", x0 + 500, via1_y, 420)
-        self.box("Metal5", x0 + 190, via1_y - 310, x0 + 2250, via1_y + 310)
+        x = track(EXIT_COL, None)
+        self.box("TopMetal1", x - 900, stub_bottom, x + 1100, y0 - edge + 10)
+        self.via("TopVia1", x, via1_y, 420)
+        self.box("Metal5", x - 310, via1_y - 310, x + 310, via1_y + 310)
         self.via("Via4", x, via1_y, 190)
         self.box("Metal4", x - 250, via1_y - 250, x + 250, via1_y + 250)
         self.via("Via3", x, via1_y, 190)
@@ -331,6 +348,12 @@ class Array:
         for net, xs in drops.items():
             self.box("Metal2", min(xs) - 300, bus_y[net] - BUS // 2, max(xs) + 300, bus_y[net] + BUS // 2)
             self.label("Metal2", net, min(xs) - 200, bus_y[net])
+
+
+def track(column, row):
+    """Metal3 track under a column; slot 2, between rows 1 and 2, is the BRGM exit."""
+    slot = 2 if row is None else (row if row < 2 else row + 1)
+    return column * PITCH - 4 * TRACK + slot * TRACK
 
 
 def main(argv=None):
@@ -348,6 +371,7 @@ def main(argv=None):
     array.place(plan)
     array.ring()
     array.shields()
+    array.guards()
     array.straps()
     array.spines()
     array.routes(plan)

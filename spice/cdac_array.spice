@@ -9,9 +9,10 @@
 
 * Unit 4.08 um square: 24.97 fF area plus 0.65 fF perimeter, 25.6 fF in all.
 * Every unit is its own instance so that each one draws its own mismatch.
-* Bridge is one unit plus a 31st of the BRGM parasitic. BRGM is estimated at
-* 6.0 fF (5.6 fF strap and exit wire, 0.4 fF reset-switch drain), so the
-* bridge is 25.81 fF, a 4.095 um square.
+* Each bridge is one unit plus a 31st of its node's parasitic Cp, taken from
+* the extracted layout (layout/cdac_array.py) and 0.4 fF of reset-switch
+* drain, and divided by 1 - 8.0/872 because BRGM and BRGR couple by 8.0 fF,
+* so a step on one node moves the other plate the same way.
 
 * --------------------------------------------------------------------------
 * Main array, upper segment
@@ -89,7 +90,7 @@ XCL34_1  BRGM BM34 cap_cmim w=4.08u l=4.08u
 * 1-unit element on BM35
 XCL35_0  BRGM BM35 cap_cmim w=4.08u l=4.08u
 * bottom plate on TOPM, where its substrate parasitic only attenuates
-XCBM   BRGM TOPM cap_cmim w=4.095u l=4.095u
+XCBM   BRGM TOPM cap_cmim w=4.19u l=4.19u  $ Cp 34.6 fF, 27.0 fF
 
 * --------------------------------------------------------------------------
 * Reference-side array, upper segment at VREFL
@@ -166,7 +167,7 @@ XCQ2_0  BRGR VREFL cap_cmim w=4.08u l=4.08u
 XCQ2_1  BRGR VREFL cap_cmim w=4.08u l=4.08u
 * 1-unit element at VREFL
 XCQ1_0  BRGR VREFL cap_cmim w=4.08u l=4.08u
-XCBR   BRGR TOPR cap_cmim w=4.095u l=4.095u
+XCBR   BRGR TOPR cap_cmim w=4.165u l=4.165u  $ Cp 25.8 fF, 26.7 fF
 
 * --------------------------------------------------------------------------
 * Dummy ring
