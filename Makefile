@@ -8,6 +8,8 @@ LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE  := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
+KLAYOUT     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
 IVERILOG    := iverilog -g2012 -Wall
 VVP         := vvp -N
 YOSYS       := yosys
@@ -16,6 +18,7 @@ PYTHON      := python3
 BUILD       := build
 RTL_DIR     := $(BUILD)/rtl
 SYNTH_DIR   := $(BUILD)/synth
+LAYOUT_DIR  := $(BUILD)/layout
 
 MAX_FLOPS   := 36
 MAX_OTHER   := 150
@@ -25,10 +28,10 @@ COSIM_RTL   := rtl/almsar_seq_cosim.sv $(SEQ_RTL)
 SEQ_TB      := tests/rtl/almsar_seq_tb.sv
 RESET_TB    := tests/rtl/almsar_seq_reset_tb.sv
 
-.PHONY: all rtl rtl-test logic-reset synth synth-test test convert-tt signoff clean
+.PHONY: all rtl rtl-test logic-reset synth synth-test layout test convert-tt signoff clean
 .DELETE_ON_ERROR:
 
-all: rtl synth
+all: rtl synth layout
 
 # -----------------------------------------------------------------------------
 # RTL
@@ -77,6 +80,18 @@ synth-test: $(SYNTH_DIR)/almsar_seq_tb.vvp
 	grep -q '^[1-9][0-9]* passed, 0 failed$$' $(SYNTH_DIR)/almsar_seq_tb.log
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# The plot in doc/ is committed and redrawn with the array.
+layout: $(LAYOUT_DIR)/cdac_array.gds doc/cdac_array.png
+
+$(LAYOUT_DIR)/cdac_array.gds: layout/cdac_array.py spice/cdac_array.spice | $(LAYOUT_DIR)
+	$(KLAYOUT) layout/cdac_array.py --schematic spice/cdac_array.spice --gds $@
+
+doc/cdac_array.png: $(LAYOUT_DIR)/cdac_array.gds layout/cdac_array.py
+	$(KLAYOUT) layout/cdac_array.py --plot-only $< --png $@
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 test: rtl-test synth-test
@@ -91,8 +106,8 @@ signoff: all
 # -----------------------------------------------------------------------------
 # Housekeeping
 # -----------------------------------------------------------------------------
-$(RTL_DIR) $(SYNTH_DIR):
+$(RTL_DIR) $(SYNTH_DIR) $(LAYOUT_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) $(SYNTH_DIR)
+	rm -rf $(RTL_DIR) $(SYNTH_DIR) $(LAYOUT_DIR)

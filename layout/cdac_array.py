@@ -361,7 +361,11 @@ def main(argv=None):
     parser.add_argument("--schematic", default="spice/cdac_array.spice")
     parser.add_argument("--gds", default="build/layout/cdac_array.gds")
     parser.add_argument("--png", help="also writes a plot of the layout")
+    parser.add_argument("--plot-only", metavar="GDS", help="plots this layout and draws nothing")
     args = parser.parse_args(argv)
+    if args.plot_only:
+        plot(args.plot_only, args.png)
+        return
 
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
@@ -387,7 +391,9 @@ def plot(gds, png):
     view.load_layout(gds, True)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 560)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(png, 900, 520)
 
 
 if __name__ == "__main__":
