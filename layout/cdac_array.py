@@ -40,7 +40,7 @@ EXIT_COL   = 7              # column of the BRGM exit
 PAD        = 4750           # TopVia2 pad centre from the outer column's centre
 
 LAYERS = {
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
@@ -193,6 +193,14 @@ class Array:
                 self.box("Metal4", start, bottom, end, top)
             for x in (left + 400, right - 400):
                 self.via("Via4", x, (bottom + top) // 2, 190)
+        # Substrate tie, so the plates' substrate capacitance lands on VSSA
+        tap = self.layout.create_cell("ptap1", "SG13_dev", {})
+        x, y = left + 1200, (self.y(-1) + self.y(0)) // 2
+        self.top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(x - 390, y - 390)))
+        for metal, via in (("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3")):
+            self.box(metal, x - 250, y - 250, x + 250, y + 250)
+            self.via(via, x, y, 190)
+
         # Routes pass under both bridges, whose Metal5 is TOPM or TOPR
         for column, row in (MAIN_BRIDGE, REF_BRIDGE):
             self.box("Metal4", self.x(column) - 2300, self.y(row) - half,
