@@ -40,9 +40,10 @@ EXIT_COL   = 7              # column of the BRGM exit
 PAD        = 4750           # TopVia2 pad centre from the outer column's centre
 
 LAYERS = {
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "Metal1": (8, 0),   "Via1": (19, 0),  "Metal2": (10, 0),     "Via2": (29, 0),
+    "Metal3": (30, 0),  "Via3": (49, 0),  "Metal4": (50, 0),     "Via4": (66, 0),
+    "Metal5": (67, 0),  "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 TEXT = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25), "TopMetal2": (134, 25)}
 
@@ -51,10 +52,10 @@ TEXT = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25), "TopMetal2":
 # ----------------------------------------------------------------------------
 # Rows 0 and 7 hold the main upper units and rows 1 and 6 the reference upper
 # units. The lower segments, bridges and offset element sit in rows 2 to 5,
-# two rows away from every TOPM and TOPR strap.
+# with the main lower units two rows away from every TOPM and TOPR strap.
 ROW_TOP = {0: "TOPM", 1: "TOPR", 2: "BRGR", 3: "BRGM", 4: "BRGM", 5: "BRGR", 6: "TOPR", 7: "TOPM"}
 
-# Thermometer pairs from the centre outwards; each pair is point-symmetric
+# Thermometer pairs from the centre outwards. Each pair is point-symmetric
 # about the array centre, so a linear gradient cancels in every pair.
 CENTRE_OUT = (7, 8, 6, 9, 5, 10, 4, 11, 3, 12, 2, 13, 1, 14, 0, 15)
 

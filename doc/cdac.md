@@ -37,7 +37,7 @@ The units sit on a 7.5 um pitch in a grid of 16 columns and 8 rows, which leaves
 | 6 | TOPR | reference upper units at VREFL |
 | 7 | TOPM | main upper units, odd thermometer positions and BS |
 
-Every element is placed in point-symmetric pairs about the centre of the grid, (c, r) with (15 - c, 7 - r), so a linear gradient cancels in each pair. The lower segments, both bridges and the offset element fill rows 2 to 5, two rows away from every TOPM and TOPR strap. The thermometer order pairs UP[2k] at column ck of row 0 with UP[2k+1] at column 15 - ck of row 7, from the centre outwards, as given below. UP30 sits at column 15 of row 0 and BS at column 0 of row 7.
+Every element is placed in point-symmetric pairs about the centre of the grid, (c, r) with (15 - c, 7 - r), so a linear gradient cancels in each pair. The lower segments, both bridges and the offset element fill rows 2 to 5, and the main lower units in rows 3 and 4 lie two rows away from every TOPM and TOPR strap. The thermometer order pairs UP[2k] at column ck of row 0 with UP[2k+1] at column 15 - ck of row 7, from the centre outwards, as given below. UP30 sits at column 15 of row 0 and BS at column 0 of row 7.
 
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
