@@ -38,6 +38,8 @@ BUS_PITCH  = 1000
 JUMPERS    = (3, 12)        # columns of the BRGM row-to-row jumpers
 EXIT_COL   = 7              # column of the BRGM exit
 PAD        = 4750           # TopVia2 pad centre from the outer column's centre
+SHIELD_GAP = 1300           # extra gap between the TOPR and BRGR rows for a grounded TopMetal1 line
+SHIELD     = 1640
 
 LAYERS = {
     "Metal1": (8, 0),   "Via1": (19, 0),  "Metal2": (10, 0),     "Via2": (29, 0),
@@ -123,7 +125,7 @@ class Array:
         return column * PITCH
 
     def y(self, row):
-        return row * PITCH
+        return row * PITCH + SHIELD_GAP * ((row >= 2) + (row >= 6))
 
     def box(self, layer, left, bottom, right, top):
         self.top.shapes(self.layers[layer]).insert(
@@ -243,6 +245,23 @@ class Array:
                     self.box("TopMetal1", self.x(0) - edge + 10, y - half, self.x(0) - stub, y + half)
         for column in JUMPERS:
             self.box("TopMetal1", self.x(column) - half, self.y(3) + edge - 10, self.x(column) + half, self.y(4) - edge + 10)
+
+    # ------------------------------------------------------------------
+    # Grounded TopMetal1 lines between the TOPR and BRGR rows
+    # ------------------------------------------------------------------
+    def shield_lines(self):
+        # A TOPR plate beside a BRGR plate lies in parallel with the replica
+        # bridge and enlarged the test offset by 40 %. The line in the 1-2
+        # gap stops short of the replica bridge's tap in column 15.
+        half = UNIT // 2 + PLATE
+        for row, end in ((1, self.x(COLUMNS - 1) - 3000), (5, self.x(COLUMNS - 1) + 3000)):
+            y = (self.y(row) + self.y(row + 1)) // 2
+            start = self.x(0) - 3000
+            self.box("TopMetal1", start, y - SHIELD // 2, end, y + SHIELD // 2)
+            for x in (start + 800, (start + end) // 2, end - 800):
+                self.via("TopVia1", x, y, 420)
+                self.box("Metal5", x - 310, y - 310, x + 310, y + 310)
+                self.via("Via4", x, y, 190)
 
     # ------------------------------------------------------------------
     # Spines on TopMetal2 beyond the side dummies
@@ -386,6 +405,7 @@ def main(argv=None):
     array.shields()
     array.guards()
     array.straps()
+    array.shield_lines()
     array.spines()
     array.routes(plan)
 

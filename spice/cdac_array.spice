@@ -11,7 +11,7 @@
 * Every unit is its own instance so that each one draws its own mismatch.
 * Each bridge is one unit plus a 31st of its node's parasitic Cp, taken from
 * the extracted layout (layout/cdac_array.py) and 0.4 fF of reset-switch
-* drain, and divided by 1 - 8.0/872 because BRGM and BRGR couple by 8.0 fF,
+* drain, and divided by 1 - 8.0/875 because BRGM and BRGR couple by 8.0 fF,
 * so a step on one node moves the other plate the same way.
 
 * --------------------------------------------------------------------------
@@ -90,7 +90,7 @@ XCL34_1  BRGM BM34 cap_cmim w=4.08u l=4.08u
 * 1-unit element on BM35
 XCL35_0  BRGM BM35 cap_cmim w=4.08u l=4.08u
 * bottom plate on TOPM, where its substrate parasitic only attenuates
-XCBM   BRGM TOPM cap_cmim w=4.19u l=4.19u  $ Cp 34.6 fF, 27.0 fF
+XCBM   BRGM TOPM cap_cmim w=4.195u l=4.195u  $ Cp 34.9 fF gives 27.0 fF, 0.06 fF more centres the carries over the cap corners
 
 * --------------------------------------------------------------------------
 * Reference-side array, upper segment at VREFL
@@ -167,7 +167,7 @@ XCQ2_0  BRGR VREFL cap_cmim w=4.08u l=4.08u
 XCQ2_1  BRGR VREFL cap_cmim w=4.08u l=4.08u
 * 1-unit element at VREFL
 XCQ1_0  BRGR VREFL cap_cmim w=4.08u l=4.08u
-XCBR   BRGR TOPR cap_cmim w=4.165u l=4.165u  $ Cp 25.8 fF, 26.7 fF
+XCBR   BRGR TOPR cap_cmim w=4.06u l=4.06u  $ Cp 38.8 fF gives 27.1 fF, less 1.7 fF of BRGR-TOPR wiring beyond the main bridge's own
 
 * --------------------------------------------------------------------------
 * Dummy ring
