@@ -90,7 +90,7 @@ XCL34_1  BRGM BM34 cap_cmim w=4.08u l=4.08u
 * 1-unit element on BM35
 XCL35_0  BRGM BM35 cap_cmim w=4.08u l=4.08u
 * bottom plate on TOPM, where its substrate parasitic only attenuates
-XCBM   BRGM TOPM cap_cmim w=4.195u l=4.195u  $ Cp 34.9 fF gives 27.0 fF, 0.06 fF more centres the carries over the cap corners
+XCBM   BRGM TOPM cap_cmim w=4.19u l=4.19u  $ Cp 34.9 fF gives 27.0 fF
 
 * --------------------------------------------------------------------------
 * Reference-side array, upper segment at VREFL

@@ -11,3 +11,5 @@ The extracted BRGM parasitic is 34.2 fF, not 6 fF. The row straps of the adjacen
 ## Fix
 
 Each bridge is sized from its own extracted node parasitic, Cb = (Cu + Cp/31)/(1 - 8.0/872) with 0.4 fF of reset-switch drain added to Cp. The main bridge is 27.0 fF (4.19 um) and the replica 26.7 fF (4.165 um). The DNL fell to 0.10 LSB at tt.
+
+The grounded lines later drawn between the TOPR and BRGR rows changed both nodes, and the bridges are now 4.19 um and 4.06 um (doc/cdac.md, section 5).
