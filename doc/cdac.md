@@ -65,20 +65,21 @@ The figures below come from the array bench at tt in `signoff run signoff/cdac_a
 
 | Figure | Value | Largest parts |
 |---|---|---|
-| Cp of BRGM | 34.2 fF | VSSA 15.0 fF, VREFL 10.4 fF (exit route), BRGR 8.0 fF |
-| Cp of BRGR | 25.4 fF | VSSA 16.1 fF, BRGM 8.0 fF |
-| TOPM wiring | 61.9 fF | VSSA 35.3 fF, upper bottom plates 16.7 fF (0.51 to 0.56 fF a unit), TOPR 8.1 fF |
-| TOPR wiring | 59.2 fF | VSSA 22.2 fF, VREFL 17.5 fF, BRGR 10.2 fF, TOPM 8.1 fF |
-| largest coupling of BM31 to BM35 to TOPM or TOPR, or of BRGM to TOPR | 0.016 fF | BRGM to TOPR; BM31 to TOPM 0.014 fF, BM31 to TOPR 0.010 fF |
+| Cp of BRGM | 34.5 fF | VSSA 15.1 fF, VREFL 10.6 fF (exit route), BRGR 8.0 fF |
+| Cp of BRGR | 38.5 fF | VSSA 29.6 fF (shield lines), BRGM 8.0 fF |
+| TOPM wiring | 62.1 fF | VSSA 35.5 fF, upper bottom plates 16.7 fF (0.51 to 0.56 fF a unit), TOPR 8.1 fF |
+| TOPR wiring | 64.6 fF | VSSA 36.1 fF, VREFL 17.2 fF, TOPM 8.1 fF, BRGR 2.3 fF |
+| largest coupling of BM31 to BM35 to TOPM or TOPR, or of BRGM to TOPR | 0.015 fF | BRGM to TOPR; BM31 to TOPM 0.014 fF, BM31 to TOPR 0.011 fF, BM35 to TOPR 0.002 fF |
 | BRGM to TOPM outside the bridge | 0.58 fF | plate fringe and tap of the main bridge |
-| BOFS to TOPR | 0.25 fF | TOPR strap fringe over the offset plates |
+| BRGR to TOPR outside the bridge | 2.3 fF | replica bridge and its column, where the shield line stops |
+| BOFS to TOPR | 0.03 fF | |
 
-BRGM to TOPM lies in parallel with the bridge and is part of its capacitance. BOFS to TOPR adds about 0.3 LSB to the test offset, which the offset rows judge. The bridges sized from these figures are listed below.
+BRGM to TOPM lies in parallel with the main bridge and is part of its capacitance, as BRGR to TOPR is of the replica bridge. The bridges sized from these figures are listed below.
 
-| Bridge | Cp with reset drain | Cb | Side |
-|---|---|---|---|
-| main (XCBM) | 34.6 fF | 27.0 fF | 4.19 um |
-| replica (XCBR) | 25.8 fF | 26.7 fF | 4.165 um |
+| Bridge | Cp with reset drain | Cb by the formula | Drawn | Side |
+|---|---|---|---|---|
+| main (XCBM) | 34.9 fF | 27.0 fF | 27.0 fF | 4.19 um |
+| replica (XCBR) | 38.8 fF | 27.1 fF | 25.4 fF, with 1.7 fF of wiring in parallel | 4.06 um |
 
 ## 6. Verification
 
@@ -88,12 +89,14 @@ The array testbench (benches/array.sp) drives the extracted array through cdac_d
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| array_dnl | array.dnl_lsb (LSB) | at most 0.9 | 0.097 | 0.155 | 0.158 | 0.289 |
-| array_dnl_mismatch | array.dnl_lsb, 20 seeds (LSB) | at most 0.9 | 0.460 (0.196 to 0.460) | | | |
-| array_coupling | array.coupling_ff (fF) | at most 0.03 | 0.016 | | | |
+| array_dnl | array.dnl_lsb (LSB) | at most 0.9 | 0.105 | 0.230 | 0.234 | 0.177 |
+| array_dnl_mismatch | array.dnl_lsb, 20 seeds (LSB) | at most 0.9 | 0.369 (0.146 to 0.369) | | | |
+| array_coupling | array.coupling_ff (fF) | at most 0.03 | 0.015 | | | |
 
-The kit's cap_cmim draws its own area mismatch in every instance (sigma 0.245 % for a unit) when signoff loads the mismatch libraries for a row with samples. The DNL without mismatch comes from the carries, where the lower segment is off by -0.05 LSB at tt, +0.10 LSB at the ss corners and -0.24 LSB at ff_hot. The cap corners scale the MIM capacitance by 10 % but not the extracted wiring, so Cp/31 no longer matches the bridge there.
+The kit's cap_cmim draws its own area mismatch in every instance (sigma 0.245 % for a unit) when signoff loads the mismatch libraries for a row with samples. The DNL without mismatch comes from the carries, where the lower segment is off by +0.04 LSB at tt, +0.17 LSB at the ss corners and -0.13 LSB at ff_hot. The upper units weigh 31.93 to 32.05 LSB at every corner. The cap corners scale the MIM capacitance by 10 % but not the extracted wiring, so Cp/31 no longer matches the bridge there.
 
 DRC (the kit's KLayout deck) finds no error and LVS (Magic and netgen) matches 180 devices and 44 ports. The planted fault tests/faults/brgm_strap.patch leaves out the BRGM jumpers, and LVS of cdac_array fails on it.
 
-One convert run at tt with the extracted array (`signoff sim signoff/almsar.toml convert --corner tt`) gave a residual of 0.475 LSB (conversion_tt, at most 2) and a lowest BRGM of -0.033 V (bridge_min, at least -0.05 V). It took 794 CPU-seconds, against 589 for the same run on the schematics (`--schematic`) on the same machine, both with other runs beside them. The schematic of the array no longer carries wire loads and its bridges are sized for the extracted Cp, so a schematic run is no stand-in for the array any more (its residual at tt was 1.12 LSB).
+One convert run at tt with the extracted array (`signoff sim signoff/almsar.toml convert --corner tt`) gave a residual of 0.475 LSB (conversion_tt, at most 2) and a lowest BRGM of -0.034 V (bridge_min, at least -0.05 V). It took 618 CPU-seconds. Two earlier runs of the same bench on the extracted array, before the last layout changes, took 497 and 794 CPU-seconds, and one on the schematics (`--schematic`) took 589, all on this machine with other runs beside them. The schematic of the array no longer carries wire loads and its bridges are sized for the extracted Cp, so a schematic run is no stand-in for the array any more (its residual at tt was 1.12 LSB in that run).
+
+OFFSET_PARAGRAPH
