@@ -99,4 +99,4 @@ DRC (the kit's KLayout deck) finds no error and LVS (Magic and netgen) matches 1
 
 One convert run at tt with the extracted array (`signoff sim signoff/almsar.toml convert --corner tt`) gave a residual of 0.475 LSB (conversion_tt, at most 2) and a lowest BRGM of -0.034 V (bridge_min, at least -0.05 V). It took 618 CPU-seconds. Two earlier runs of the same bench on the extracted array, before the last layout changes, took 497 and 794 CPU-seconds, and one on the schematics (`--schematic`) took 589, all on this machine with other runs beside them. The schematic of the array no longer carries wire loads and its bridges are sized for the extracted Cp, so a schematic run is no stand-in for the array any more (its residual at tt was 1.12 LSB in that run).
 
-OFFSET_PARAGRAPH
+One offset run at tt with the extracted array (`signoff sim signoff/almsar.toml offset --corner tt`) gave test-offset steps of 16.438 to 16.441 LSB (15 to 17), a spread of 0.003 LSB (at most 0.25) and a code shift of 16 LSB at all eight levels. It took 896 CPU-seconds.
