@@ -109,8 +109,9 @@ convert-tt: all
 # -----------------------------------------------------------------------------
 CROSSED_CORNERS := ss_cold_hv ff_hot_lv ff_cold ff_cold_lv \
                    tt_passive_wcs tt_passive_bcs ss_hot_passive_bcs ff_hot_passive_wcs
-CROSSED_BENCHES := bias sampler comparator
+CROSSED_BENCHES := bias sampler comparator powerup array
 CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),$(BUILD)/crossed/$(bench).$(corner).log))
+crossed_config   = $(if $(filter array,$(1)),corners/crossed_array.toml,corners/crossed.toml)
 
 # A run that misses a row still leaves its log, and the summary lists the miss
 crossed: $(CROSSED_RUNS)
@@ -119,8 +120,8 @@ crossed: $(CROSSED_RUNS)
 
 $(BUILD)/crossed/%.log: all
 	@mkdir -p $(BUILD)/crossed
-	signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	    --out $(BUILD)/crossed/$* > $@.tmp 2>&1 || echo "run failed: $*" >> $@.tmp
+	signoff sim $(call crossed_config,$(word 1,$(subst ., ,$*))) $(word 1,$(subst ., ,$*)) \
+	    --corner $(word 2,$(subst ., ,$*)) --out $(BUILD)/crossed/$* > $@.tmp 2>&1 || echo "run failed: $*" >> $@.tmp
 	mv $@.tmp $@
 
 signoff: all
