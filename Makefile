@@ -120,7 +120,7 @@ crossed: $(CROSSED_RUNS)
 
 $(BUILD)/crossed/%.log: all
 	@mkdir -p $(BUILD)/crossed
-	signoff sim $(call crossed_config,$(word 1,$(subst ., ,$*))) $(word 1,$(subst ., ,$*)) \
+	signoff sim -j 1 --samples 0 $(call crossed_config,$(word 1,$(subst ., ,$*))) $(word 1,$(subst ., ,$*)) \
 	    --corner $(word 2,$(subst ., ,$*)) --out $(BUILD)/crossed/$* > $@.tmp 2>&1 || echo "run failed: $*" >> $@.tmp
 	mv $@.tmp $@
 
