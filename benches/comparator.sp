@@ -13,6 +13,8 @@ comparator bench: preamp and StrongARM latch
 .param tpos    = 281.25n
 .param tneg2   = 343.75n
 .param tpd     = 420n
+.param twake   = 600n
+.param tpre    = 300n
 
 .options method=gear reltol=1e-4
 
@@ -20,12 +22,14 @@ comparator bench: preamp and StrongARM latch
 * Supplies and bias
 * ----------------------------------------------------------------------------
 VDDA     vdda      0         {vdd}
+VREFH    vrefh     0         {vrefh}
 VPREAMP  vdda      vdda_pre  0
 VLATCH   vdda      vdda_lat  0
-VCMSRC   vcm       0         {vcm}
 
-IBIAS    vdda      nbias     10u
-XMBIAS   nbias     nbias     0      0  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NBIAS and VCM come from the bias cell, with the macro's wire estimates
+XBIAS    vdda      0  vrefh  0  en  pre  nbias  vcm  bias
+CWIRENB  nbias     0  40f
+CWIREVCM vcm       0  30f
 
 * ----------------------------------------------------------------------------
 * CDAC top plates
@@ -57,11 +61,16 @@ RHOLDN   inn       vcm       1G   noisy=0
 * ----------------------------------------------------------------------------
 * Logic inputs through bridges
 * ----------------------------------------------------------------------------
-VENGEN   engen     0  pulse(1 0 {tpd} 10p 10p 1 2)
+* EN drives the bias cell and the preamp, as in the macro. After the
+* power-down check EN rises again with a PRE pulse, as at wake-up.
+VENGEN   engen     0  pwl(0 1 {tpd} 1 {tpd+10p} 0 {twake} 0 {twake+10p} 1)
+VPREGEN  pregen    0  pwl(0 0 {twake} 0 {twake+10p} 1 {twake+tpre} 1 {twake+tpre+10p} 0)
 VCLKGEN  clkgen    0  pulse(0 1 62.5n 10p 10p 31.25n 62.5n 6)
 AENBIT   [engen]   [endig]   tobits
+APREBIT  [pregen]  [predig]  tobits
 ACLKBIT  [clkgen]  [clkdig]  tobits
 AENDRV   [endig]   [en]      tolevels
+APREDRV  [predig]  [pre]     tolevels
 ACLKDRV  [clkdig]  [clkc]    tolevels
 AQBIT    [q]       [qdig]    tobits
 
@@ -71,10 +80,11 @@ AQBIT    [q]       [qdig]    tobits
 * ----------------------------------------------------------------------------
 * Comparator
 * ----------------------------------------------------------------------------
+.include $ROOT/spice/bias.spice
 .include $ROOT/spice/preamp.spice
 .include $ROOT/spice/latch.spice
 
-XPRE     vdda_pre  0  inp  inn  nbias  en  outp  outn  preamp
+XPRE     vdda_pre  0  inp  inn  vcm  nbias  en  outp  outn  preamp
 XLAT     vdda_lat  0  outp outn clkc   q   qb          latch
 CWIREQ   q         0  10f
 
@@ -97,6 +107,8 @@ HREP2    repmid    0         VREPD2  -1
 * ----------------------------------------------------------------------------
 * Resistor noise check and temperature
 * ----------------------------------------------------------------------------
+IINJPG   0         xpre.pg   dc 0 ac 0
+IINJREF  0         xpre.ref  dc 0 ac 0
 ICHECK   0         rcheck    dc 0 ac 1
 XRCHECK  rcheck    0         0  rppd w=1u l=70u
 BTEMP    tempc     0         v=temper
@@ -108,11 +120,18 @@ set num_threads=1
 * Operating point and small signal
 * ----------------------------------------------------------------------------
 save v(tempc) v(vdda) v(outp) v(outn) v(inp) v(inn) v(insrc) v(rcheck)
++    v(xpre.loads) v(xpre.pg) v(xpre.ref) v(xpre.tail) @n.xpre.xmtail.nsg13_lv_nmos[ids]
 op
 let kelvin = v(tempc) + 273.15
 let outcm  = (v(outp) + v(outn)) / 2
 set kelvin = "$&kelvin"
 set outcm  = "$&outcm"
+let load_drop_v = v(xpre.loads) - outcm
+let pair_vds_v  = outcm - v(xpre.tail)
+let tail_op_ua  = 1e6 * @n.xpre.xmtail.nsg13_lv_nmos[ids]
+echo "load_drop_v = $&load_drop_v"
+echo "pair_vds_v = $&pair_vds_v"
+echo "tail_op_ua = $&tail_op_ua"
 
 ac dec 50 1k 10g
 let hdiff  = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
@@ -130,6 +149,36 @@ echo "coupling = $&coupling"
 set gain      = "$&gain"
 set coupling  = "$&coupling"
 set rcheckval = "$&rcheckval"
+
+* ----------------------------------------------------------------------------
+* Reference loop gain
+* ----------------------------------------------------------------------------
+* Two AC current injections at PG and REF give T = Zgr Zrg / (Zgg Zrr), and
+* the loop gain is -T. The phase margin is read where |T| falls through 1.
+alter @vinsrc[acmag] = 0
+alter @iinjpg[acmag] = 1
+ac dec 50 1k 10g
+let zgg = v(xpre.pg)
+let zrg = v(xpre.ref)
+set pgplot = $curplot
+alter @iinjpg[acmag] = 0
+alter @iinjref[acmag] = 1
+ac dec 50 1k 10g
+let zgr = v(xpre.pg)
+let zrr = v(xpre.ref)
+let loop = -1 * {$pgplot}.zrg * zgr / ({$pgplot}.zgg * zrr)
+let loopmag = mag(loop)
+let loop_dc = loopmag[0]
+let loopphase = 180 / pi * cph(loop)
+meas ac loop_fc when loopmag = 1 fall=1
+meas ac loop_phase find loopphase at=loop_fc
+let loop_margin_deg = 180 + loop_phase - loopphase[0]
+let loop_fc_mhz = loop_fc / 1e6
+echo "loop_dc = $&loop_dc"
+echo "loop_fc_mhz = $&loop_fc_mhz"
+echo "loop_margin_deg = $&loop_margin_deg"
+alter @iinjref[acmag] = 0
+alter @vinsrc[acmag] = 1
 delete all
 
 * ----------------------------------------------------------------------------
@@ -157,7 +206,7 @@ alterparam scale = $&scale
 reset
 save v(outp) v(outn) v(inp) v(inn) v(vdda) v(clkc) v(q) i(vpreamp) i(vlatch)
 +    v(xpre.tail) v(xlat.clk) v(xlat.drainp)
-tran 20p 560n 0 50p
+tran 20p 1.6u 0 50p
 
 meas tran supply find v(vdda) at=1n
 let half = supply / 2
@@ -203,12 +252,12 @@ if final le 0
 end
 echo "recovery_ns = $&recovery_ns"
 
-* preamp tail near the input common mode
-meas tran tail_current avg i(vpreamp) from=295n to=310n
+* preamp supply and tail voltage near the input common mode
+meas tran preamp_current avg i(vpreamp) from=295n to=310n
 meas tran tail_vds avg v(xpre.tail) from=295n to=310n
-let tail_ua = 1e6 * tail_current
+let preamp_ua = 1e6 * preamp_current
 let tail_vds_v = tail_vds
-echo "tail_ua = $&tail_ua"
+echo "preamp_ua = $&preamp_ua"
 echo "tail_vds_v = $&tail_vds_v"
 
 * latch charge of two decisions, ten decisions a microsecond
@@ -228,6 +277,12 @@ if pd_outn gt pd_outp
 end
 echo "powerdown_na = $&powerdown_na"
 echo "powerdown_out_v = $&powerdown_out_v"
+
+* wake-up, EN rising to the preamp supply within 2 % of its final value
+meas tran wake_final avg i(vpreamp) from=1.5u to=1.6u
+let outside = abs(i(vpreamp) / wake_final - 1) gt 0.02
+let wake_ns = 1e9 * (vecmax(outside * time) - 600n)
+echo "wake_ns = $&wake_ns"
 
 * latch integration time, clock edge to a 0.3 V drop of the pair drains
 let drained = supply - 0.3

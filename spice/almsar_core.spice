@@ -39,7 +39,7 @@ XARRAY TOPM BRGM TOPR BRGR
 * Comparator
 * --------------------------------------------------------------------------
 * CMP is high when TOPM is above TOPR, so the trial is too large.
-XPRE   VDDA VSSA TOPM TOPR NBIAS AMP_EN OUTP OUTN preamp
+XPRE   VDDA VSSA TOPM TOPR VCM NBIAS AMP_EN OUTP OUTN preamp
 XLATCH VDDA VSSA OUTP OUTN CLKC CMP CMPB latch
 
 * --------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * preamp.spice  comparator preamplifier, resistor-loaded NMOS pair
 * ----------------------------------------------------------------------------
 
-.subckt preamp VDDA VSSA INP INN NBIAS EN OUTP OUTN
+.subckt preamp VDDA VSSA INP INN VCM NBIAS EN OUTP OUTN
 
 * ----------------------------------------------------------------------------
 * Enable input gate
@@ -13,29 +13,67 @@ XMENIN  ENI   ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 XMENIP  ENI   ENB   VDDA  VDDA  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; balanced edges
 
 * ----------------------------------------------------------------------------
-* Tail mirror with gate switch
+* Reference current, VCM over four load units
 * ----------------------------------------------------------------------------
-* The tail gate is reached through a transmission gate because an NMOS pass
-* alone is near threshold when passing 0.6 V from a 1.08 V supply.
-XMTGN   NBIAS ENI   TAILG VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; carries no DC current
-XMTGP   NBIAS ENB   TAILG VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; carries no DC current
-XMTOFF  TAILG ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds tail off in power-down
-XMTAIL  TAIL  TAILG VSSA  VSSA  sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u m=6  ; 6 x bias diode for 60 uA
+* The loop holds REF at VCM, so IREF = 0.6 VREFH / (4 RL). Every current of
+* the stage is mirrored from IREF, so the load drops follow VREFH and the
+* rppd ratio only, whatever the constant-gm current does.
+XMOT    OTAT  NBIAS OTAS  VSSA  sg13_lv_nmos w=1u   l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1/4 of the bias diode
+XMOTS   OTAS  ENI   VSSA  VSSA  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; enable switch
+XMOA    OTAM  REF   OTAT  VSSA  sg13_lv_nmos w=1u   l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; low gm/Id for slew at wake-up
+XMOB    PG    VCM   OTAT  VSSA  sg13_lv_nmos w=1u   l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOLA   OTAM  OTAM  VDDA  VDDA  sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOLB   PG    OTAM  VDDA  VDDA  sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCPG    PG    VDDA  cap_cmim w=26u l=26u                                                             ; dominant pole of the loop
+
+XMREF   REF   PG    VDDA  VDDA  sg13_lv_pmos w=6u   l=1.5u  as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; PMOS unit, IREF
+XRR1    REF   R1    VSSA  rppd  w=1u l=116u                                                         ; load unit
+XRR2    R1    R2    VSSA  rppd  w=1u l=116u                                                         ; load unit
+XRR3    R2    R3    VSSA  rppd  w=1u l=116u                                                         ; load unit
+XRR4    R3    VSSA  VSSA  rppd  w=1u l=116u                                                         ; load unit
+
+XMPGOFF PG    ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; parks PG in power-down
+
+* ----------------------------------------------------------------------------
+* Tail, twelve NMOS units
+* ----------------------------------------------------------------------------
+XMFEED  TAILG PG    VDDA  VDDA  sg13_lv_pmos w=6u   l=1.5u  as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; PMOS unit
+XMTD    TAILG TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; NMOS unit
+XMTAIL  TAIL  TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u   m=12  ; 12 IREF, 0.1 V at ss_cold
+XMTOFF  TAILG ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; holds tail off in power-down
+
+* ----------------------------------------------------------------------------
+* Bleed bias from a replica of one tail unit
+* ----------------------------------------------------------------------------
+* The NMOS mirror runs 5 to 7 % high at 125 C, where the tail drain sits
+* above the diode. The replica unit sees the tail's own drain voltage through
+* a pair device at the same current density, and the bleed takes what it
+* carries less one sixth of 2 IREF, so the load current stays 2 IREF.
+XMRT    RT    TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; NMOS unit
+XMRP    PB    VCM   RT    VSSA  sg13_lv_nmos w=12u  l=0.5u  as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; one sixth of XMINP
+XMRS    PB    PG    VDDA  VDDA  sg13_lv_pmos w=2u   l=1.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; one third of a PMOS unit
+XMBD    PB    PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; bleed unit, 2/3 IREF
+XMPBOFF PB    ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; parks PB in power-down
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-XMINP   OUTN  INP   TAIL  VSSA  sg13_lv_nmos w=20u  l=0.5u  ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; weak inversion, width limited by plate loading
-XMINN   OUTP  INN   TAIL  VSSA  sg13_lv_nmos w=20u  l=0.5u  ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; matched to XMINP
+XMINP   OUTN  INP   TAIL  VSSA  sg13_lv_nmos w=72u  l=0.5u  ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u  ; weak inversion, 6 IREF
+XMINN   OUTP  INN   TAIL  VSSA  sg13_lv_nmos w=72u  l=0.5u  ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u  ; matched to XMINP
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-XMHEAD  LOADS ENB   VDDA  VDDA  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 30 mV drop, low leakage in power-down
-XRLP    LOADS OUTP  VSSA  rppd  w=1u l=70u  ; 18 kOhm, best gain within ss_hot headroom
-XRLN    LOADS OUTN  VSSA  rppd  w=1u l=70u  ; matched to XRLP
-XCLP    OUTP  VSSA  cap_cmim w=10.7u l=10.7u  ; sets the output pole near 65 MHz
-XCLN    OUTN  VSSA  cap_cmim w=10.7u l=10.7u  ; matched to XCLP
+* Each bleed source carries 4 IREF of the 6 IREF branch current, so a load
+* unit drops 2 IREF RL = 0.3 VREFH and its resistance can be three times
+* that of a plain load at the same drop.
+XMHEAD  LOADS ENB   VDDA  VDDA  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 10 mV drop, low leakage in power-down
+XRLP    LOADS OUTP  VSSA  rppd  w=1u l=116u                                                         ; load unit RL, 30 kOhm
+XRLN    LOADS OUTN  VSSA  rppd  w=1u l=116u                                                         ; matched to XRLP
+XMBLP   OUTP  PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6  ; six bleed units
+XMBLN   OUTN  PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6  ; matched to XMBLP
+XCLP    OUTP  VSSA  cap_cmim w=7u l=7u                                                              ; sets the output pole
+XCLN    OUTN  VSSA  cap_cmim w=7u l=7u                                                              ; matched to XCLP
 
 * ----------------------------------------------------------------------------
 * Output clamps for power-down
@@ -49,6 +87,9 @@ XMOFFN  OUTN  ENB   VSSA  VSSA  sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1
 XCwOUTP OUTP  VSSA  cparasitic c=3f    ; route to latch inputs
 XCwOUTN OUTN  VSSA  cparasitic c=3f    ; route to latch inputs
 XCwTAIL TAIL  VSSA  cparasitic c=2f    ; pair sources and tail drain
-XCwTAILG TAILG VSSA  cparasitic c=1f    ; local mirror gate
+XCwTAILG TAILG VSSA  cparasitic c=2f    ; tail mirror gates
+XCwPG   PG    VSSA  cparasitic c=5f    ; PMOS mirror gates
+XCwREF  REF   VSSA  cparasitic c=2f    ; reference resistor and OTA input
+XCwPB   PB    VSSA  cparasitic c=3f    ; bleed gates
 
 .ends preamp
