@@ -72,8 +72,16 @@ XRLP    LOADS OUTP  VSSA  rppd  w=1u l=116u                                     
 XRLN    LOADS OUTN  VSSA  rppd  w=1u l=116u                                                         ; matched to XRLP
 XMBLP   OUTP  PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6  ; six bleed units
 XMBLN   OUTN  PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6  ; matched to XMBLP
-XCLP    OUTP  VSSA  cap_cmim w=7u l=7u                                                              ; sets the output pole
-XCLN    OUTN  VSSA  cap_cmim w=7u l=7u                                                              ; matched to XCLP
+XCLP    OUTP  VSSA  cap_cmim w=6u l=6u                                                              ; sets the output pole
+XCLN    OUTN  VSSA  cap_cmim w=6u l=6u                                                              ; matched to XCLP
+
+* Cross-coupled neutralisation
+* Each capacitor from an input to the same-side output cancels most of the
+* Miller charge of the pair's gate-drain overlap, which would otherwise load
+* the floating plates by about 0.3 pF each at a gain of 12. It is kept below
+* the overlap so that the plates never see a net positive feedback.
+XCNP    INP   OUTP  cap_cmim w=3.5u l=3.5u                                                          ; 19 fF, top plate on the input
+XCNN    INN   OUTN  cap_cmim w=3.5u l=3.5u                                                          ; matched to XCNP
 
 * ----------------------------------------------------------------------------
 * Output clamps for power-down

@@ -4,9 +4,41 @@
 
 The comparator is a resistively loaded NMOS preamplifier (spice/preamp.spice) followed by a StrongARM latch with a NAND set-reset output latch (spice/latch.spice). The preamplifier compares the main CDAC top plate (TOPM on INP) with the reference-side top plate (TOPR on INN). Both plates float near VCM (0.6 V) during conversion, so the preamplifier isolates them from the latch kickback and adds gain ahead of the latch noise and offset.
 
-The preamplifier input pair (w = 20 um, l = 0.5 um) runs in weak inversion on a 60 uA tail mirrored 6:1 from NBIAS. Its rppd loads (18 kOhm) drop about 0.5 V, which leaves the pair in saturation at ss_hot. A MIM capacitor of 173 fF on each output sets the output pole near 65 MHz, which limits the noise bandwidth that the latch samples. The pole spread over the corners follows the rppd and cmim corners.
+### 1.1 Preamplifier bias
+
+Every current of the preamplifier is a multiple of one reference current IREF. A small OTA holds the node REF at VCM by driving the gate PG of the PMOS unit XMREF, whose drain current flows through four rppd load units in series. IREF is therefore 0.6 VREFH / (4 RL), about 5 uA at tt, and each load drop is a fixed multiple of 0.6 VREFH set by rppd ratios and device counts. The constant-gm current of the bias cell only biases the OTA, so its spread of 6.2 to 17.5 uA no longer reaches the load drop. A second PMOS unit on PG feeds the NMOS diode of the tail mirror.
+
+Each output carries a PMOS bleed source of 4 IREF, so only 2 IREF of the 6 IREF branch current flows through the load unit. The load can then be three times the resistance of a plain load at the same drop, which raises the gain at 125 C, where the pair's gm/Id falls to about 20 per volt and its gm/gds to about 20. The bleed gate PB is set from a replica of one tail unit, whose drain sits at the tail's own voltage behind a pair device of the same current density (XMRP). The PMOS diode XMBD carries the replica current less one third of IREF from XMRS, and the bleed sources mirror it six times over. The load current is therefore 2 IREF even where the tail mirror is off by several percent. A plain NMOS mirror gave load drops from 0.27 V at ss_cold to 0.35 V at ss_hot (see the failure note on the preamplifier bias).
+
+The load drop is 0.33 V at every corner and crossing in section 4, against a nominal 0.30 V. The pair then keeps at least 0.30 V of drain-source voltage at ff, 1.08 V and 125 C, and the tail at least 0.25 V at ss_cold.
+
+### 1.2 Signal path
+
+The input pair (w = 72 um, l = 0.5 um, four fingers) runs in weak inversion at 6 IREF. A MIM capacitor of about 55 fF on each output sets the output pole, which limits the noise bandwidth that the latch samples. The pole follows the rppd and cmim corners and the pair's output conductance.
+
+The wide pair loads each floating plate with its gate capacitance and with the Miller multiple of its gate-drain overlap, about 0.5 pF at tt, which made the coupling from a CDAC step to the pins 0.63. A 19 fF MIM capacitor from each input to the output on its own side (INP to OUTP) cancels most of the Miller part and the differential kickback with it, and the coupling is 0.74 at tt. It is kept below the overlap capacitance, so the plates see no net positive feedback at the highest gain (the coupling is 0.75 at ss, -40 C, 1.32 V, where the gain is 16).
 
 The latch evaluates while CLKC is high. Its tail and the four reset PMOS devices are driven from CLKC through two inverters inside the block. A 24 fF MIM capacitor on each drain of the input pair sets the integration time, and with it the latch noise. The regeneration nodes drive the SR latch through two inverters each, so the SR latch does not load the core unevenly. Q and QB hold the decision through the low half cycle until the next evaluation. Q is high when INP was above INN.
+
+### 1.3 Sizes
+
+The preamplifier devices are listed below, with currents in units of IREF.
+
+| Device | Size | Current | Role |
+|---|---|---|---|
+| XMINP, XMINN | 72 um / 0.5 um, 4 fingers | 6 | input pair |
+| XRLP, XRLN | rppd 1 um / 116 um (RL, 30 kOhm at tt) | 2 | loads |
+| XMBLP, XMBLN | 6 x 4 um / 1.5 um PMOS | 4 | bleed sources |
+| XCLP, XCLN | cap_cmim 6 um x 6 um | | output pole |
+| XCNP, XCNN | cap_cmim 3.5 um x 3.5 um, input to same-side output | | neutralisation |
+| XMTAIL | 12 x 4 um / 1 um NMOS | 12 | tail |
+| XMTD, XMFEED | 4 um / 1 um NMOS, 6 um / 1.5 um PMOS | 1 | tail mirror input |
+| XMREF, XRR1 to XRR4 | 6 um / 1.5 um PMOS, four RL units | 1 | reference current |
+| XMRT, XMRP | 4 um / 1 um NMOS, 12 um / 0.5 um NMOS | 1 | replica of one tail unit |
+| XMRS, XMBD | 2 um / 1.5 um, 4 um / 1.5 um PMOS | 1/3, 2/3 | bleed gate PB |
+| XMOA, XMOB, XMOLA, XMOLB | 1 um / 2 um NMOS, 2 um / 2 um PMOS | | OTA |
+| XMOT | 1 um / 2 um NMOS from NBIAS | 2.5 uA at tt | OTA tail |
+| XCPG | cap_cmim 26 um x 26 um to VDDA | | dominant pole of the loop |
 
 ## 2. Ports
 
@@ -16,7 +48,8 @@ The preamplifier has the following ports.
 |---|---|---|
 | VDDA, VSSA | supply | analog supply |
 | INP, INN | input | TOPM and TOPR top plates |
-| NBIAS | input | gate and drain of the bias cell's 10 uA diode (w = 2 um, l = 1 um) |
+| VCM | input | 0.6 VREFH from the bias cell, reference of IREF (gate load only) |
+| NBIAS | input | gate and drain of the bias cell's 2 um / 1 um diode, OTA tail only |
 | EN | input | logic, high enables, through the block's own inverters |
 | OUTP, OUTN | output | to the latch inputs, OUTP high when INP is above INN |
 
@@ -29,51 +62,85 @@ The latch has the following ports.
 | CLKC | input | logic, evaluation while high, through the block's own inverters |
 | Q, QB | output | decision, Q high when INP was above INN |
 
-## 3. Power-down
+## 3. Power-down and wake-up
 
-EN low turns off the PMOS header above the loads, pulls the local tail gate to VSSA and clamps OUTP and OUTN to VSSA. No DC path is left, and the latch input pair is off with its gates at VSSA. The remaining current is leakage, 166 nA for both blocks at ff_hot.
+EN low opens the OTA tail, parks PG and PB at VDDA, pulls the tail gate to VSSA, turns off the PMOS header above the loads and clamps OUTP and OUTN to VSSA. No DC path is left, and the latch input pair is off with its gates at VSSA. The remaining current is leakage, at most 0.31 uA for both blocks at ff_hot.
+
+In the macro EN and the bias cell's EN rise together. The OTA slews PG down once NBIAS and VCM are up, and the tail mirror follows. The preamplifier supply is within 2 % of its final value 0.19 to 0.49 us after EN rises (wake_ns in section 4), against about 0.8 us from PD falling to the first decision in the macro.
 
 ## 4. Performance
 
-The figures below come from the comparator bench (benches/comparator.sp) in one `signoff run signoff/almsar.toml`, on the schematic with estimated wire loads. The limits are those of the Almsar architecture (section 4, Blocks), and pole_mhz and noise_lsb are rows of the project.
+The figures below come from `signoff sim signoff/almsar.toml comparator --corner CORNER`, one run for each column, on the schematic with estimated wire loads. The crossings add `--at vdd=1.32` to ss_cold, `--at vdd=1.08` to ff_hot, and `--at temp=-40` (with and without `--at vdd=1.08`) to ff_hot. The limits are those of the Almsar architecture (section 4, Blocks) and of the project's rows.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| pole_mhz (row) | 45 to 110 | 65.9 | 58.1 | 62.0 | 74.9 |
-| noise_lsb (row) | at most 0.17 | 0.095 | 0.065 | 0.123 | 0.148 |
-| preamp_noise_lsb | | 0.077 | 0.058 | 0.100 | 0.107 |
-| latch_noise_lsb | | 0.057 | 0.028 | 0.072 | 0.101 |
-| gain | at least 8 | 6.65 | 7.96 | 4.95 | 5.23 |
-| decision_ns | 5 at ss_hot | 0.93 | 4.28 | 2.82 | 0.55 |
-| wrong_decisions | 0 | 0 | 0 | 0 | 0 |
-| recovery_ns | 20 | 13.3 | 14.8 | 14.2 | 11.9 |
-| tail_ua | 40 to 80 | 56.5 | 52.3 | 56.4 | 60.5 |
-| tail_vds_v | 0.1 at ss_cold | 0.280 | 0.202 | 0.283 | 0.374 |
-| latch_ua | about 3 | 1.41 | 1.27 | 1.30 | 1.67 |
-| powerdown_na | | 0.99 | 0.23 | 4.9 | 166 |
-| coupling | | 0.879 | 0.866 | 0.890 | 0.891 |
-| kickback_lsb | | 0.044 | 0.020 | 0.024 | 0.057 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ss, -40 C, 1.32 V | ff, 125 C, 1.08 V | ff, -40 C, 1.32 V | ff, -40 C, 1.08 V |
+|---|---|---|---|---|---|---|---|---|---|
+| pole_mhz (row) | 45 to 110 | 68.8 | 59.2 | 63.8 | 80.6 | 52.6 | 90.7 | 76.7 | 86.8 |
+| noise_lsb (row) | at most 0.17 | 0.078 | 0.059 | 0.112 | 0.112 | 0.055 | 0.119 | 0.058 | 0.063 |
+| preamp_noise_lsb |  | 0.071 | 0.056 | 0.100 | 0.099 | 0.051 | 0.106 | 0.054 | 0.058 |
+| latch_noise_lsb |  | 0.033 | 0.021 | 0.051 | 0.052 | 0.020 | 0.056 | 0.022 | 0.023 |
+| gain (row) | at least 8 | 12.04 | 13.93 | 8.65 | 9.79 | 16.22 | 8.45 | 15.85 | 13.51 |
+| decision_ns (row) | at most 5 | 0.70 | 1.35 | 1.24 | 0.49 | 0.67 | 0.72 | 0.44 | 0.74 |
+| loop_margin_deg (row) | at least 45 | 59.1 | 58.7 | 67.2 | 61.0 | 55.9 | 62.9 | 50.7 | 53.2 |
+| loop_dc |  | 183 | 211 | 122 | 142 | 270 | 113 | 249 | 195 |
+| loop_fc_mhz |  | 12.6 | 12.1 | 7.9 | 12.0 | 13.4 | 11.2 | 18.4 | 16.9 |
+| load_drop_v |  | 0.333 | 0.335 | 0.331 | 0.334 | 0.331 | 0.331 | 0.335 | 0.337 |
+| pair_vds_v |  | 0.515 | 0.477 | 0.366 | 0.518 | 0.717 | 0.304 | 0.639 | 0.405 |
+| tail_op_ua | 40 to 80 | 61.6 | 50.0 | 56.4 | 75.1 | 50.2 | 74.5 | 69.3 | 69.1 |
+| tail_vds_v | at least 0.1 at ss_cold | 0.341 | 0.255 | 0.369 | 0.459 | 0.263 | 0.433 | 0.338 | 0.327 |
+| preamp_ua |  | 79.5 | 65.0 | 72.7 | 96.7 | 65.5 | 95.7 | 89.2 | 88.7 |
+| wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| recovery_ns | 20 | 11.9 | 13.8 | 13.5 | 10.3 | 15.3 | 9.3 | 10.0 | 9.0 |
+| wake_ns |  | 294 | 486 | 364 | 192 | 420 | 212 | 227 | 258 |
+| latch_ua | about 3 | 1.44 | 1.30 | 1.34 | 1.69 | 1.62 | 1.35 | 1.54 | 1.23 |
+| powerdown_na |  | 13 | 12 | 30 | 310 | 12 | 282 | 14 | 13 |
+| coupling |  | 0.743 | 0.743 | 0.786 | 0.748 | 0.745 | 0.748 | 0.690 | 0.693 |
+| kickback_lsb |  | 0.030 | 0.019 | 0.017 | 0.055 | 0.021 | 0.043 | 0.054 | 0.043 |
+| noise in converter LSB | | 0.101 | 0.076 | 0.136 | 0.142 | 0.070 | 0.152 | 0.080 | 0.086 |
 
-The gain is below 8 at every corner, from 4.95 at ss_hot to 7.96 at ss_cold. The cause and the options are given in the failure note on the preamplifier gain. The noise and decision limits are met with this gain.
+Every comparator row holds at the four corners and at the four crossings. The lowest gain is 8.45 at ff, 125 C and 1.08 V, where the pair has the least drain-source voltage. The lowest phase margin is 50.7 degrees at ff, -40 C and 1.32 V, where the OTA and XMREF have the most gm. One comparator run took 31 to 38 CPU-seconds (`/usr/bin/time -f %U` around `signoff sim`).
 
 ## 5. Testbench
 
-Each top plate is driven through its 0.9 pF array from a 200 Ohm source and held near VCM only by a noiseless 1 GOhm, so the plates float as in conversion. The drive is divided by the measured coupling from the drive to the pin difference (INP minus INN), so the pins see the listed fractions of an LSB (input_lsb reads 0.253 for 0.25). NBIAS comes from a 10 uA bench source into the diode of the bias cell. EN and CLKC come from dac_bridges with 100 ps edges, and Q drives an adc_bridge and 10 fF of wire.
+The comparator bench (benches/comparator.sp) instantiates the bias cell, which feeds NBIAS and VCM through the wire loads of the analog core (40 fF and 30 fF). EN drives the bias cell and the preamplifier together, as in the macro. Each top plate is driven through its 0.9 pF array from a 200 Ohm source and held at VCM only by a noiseless 1 GOhm, so the plates float as in conversion. The drive is divided by the measured coupling from the drive to the pin difference (INP minus INN), so the pins see the listed fractions of an LSB (input_lsb reads 0.252 for 0.25). CLKC and the logic inputs come from dac_bridges with 100 ps edges, and Q drives 10 fF of wire.
 
-The transient steps the input from -30 mV to +1 LSB at the falling CLKC edge and then alternates -0.25 and +0.25 LSB, so Q falls and rises once each at 0.25 LSB. One LSB is taken as 0.93 mV at the pins. The figures are defined as follows.
+The transient steps the input from -30 mV to +1 LSB at the falling CLKC edge and then alternates -0.25 and +0.25 LSB, so Q falls and rises once each at 0.25 LSB. One LSB is taken as 0.93 mV at the pins. EN falls at 420 ns for the power-down check and rises again at 600 ns with a 300 ns PRE pulse, as after power-down in the macro. The figures are defined as follows.
 
 - decision_ns is the worse of the two delays from CLKC rising to Q crossing VDDA/2, and wrong_decisions counts the five decisions of the wrong sign.
 - recovery_ns is the time from the step at the start of the low half cycle until the differential output stays above 90 % of its final value, read 93 ns later.
 - gain is the differential gain at 1 kHz, pin to pin, and pole_mhz its -3 dB frequency with the latch as load.
-- tail_ua and tail_vds_v are read in the low half cycle before the +0.25 LSB decision, with the inputs at the common mode.
+- load_drop_v, pair_vds_v and tail_op_ua are read at the operating point, the last from the drain current of XMTAIL. preamp_ua and tail_vds_v are read in the low half cycle before the +0.25 LSB decision.
+- loop_dc, loop_fc_mhz and loop_margin_deg describe the reference loop. Two AC current injections, at PG and at REF, give T = Zgr Zrg / (Zgg Zrr), and the loop gain is -T. The margin is 180 degrees plus the phase of -T where its magnitude falls through 1. At tt a scratch copy with the loop broken at the gate of XMREF (a 1 GH inductor for DC, an AC source through 1 F, a dummy XMREF keeping the load on PG) gave 182.7, 12.6 MHz and 58.2 degrees against 182.7, 12.6 MHz and 59.1 degrees.
+- wake_ns runs from EN rising to the last instant at which the preamplifier supply is outside 2 % of its value 0.9 to 1 us later.
 - latch_ua is the charge of two decisions scaled to ten decisions a microsecond.
 - kickback_lsb is the largest change of the pin difference during an evaluation.
 - rppd_noise_ratio compares the .noise density of a lone load resistor with 4kTR and reads 1.00 at every corner.
 
-The transient devices of ngspice are noiseless, so noise_lsb is an estimate from .noise at the corner temperature. The preamplifier part is its differential output noise integrated from 1 kHz to 10 GHz and divided by the gain, because the latch samples the whole output noise. The latch part uses a replica of its tail and input pair at the start of evaluation (tail on, gates at the preamplifier output level, drains at VDDA). The replica's input-referred noise is integrated up to 1/(2 Tint), the noise bandwidth of an integration over Tint, and divided by the gain. Tint is read in the transient as the time from the internal clock edge to a 0.3 V fall of the pair drains. Noise below 100 kHz adds about 2 % at tt and ss_cold.
+The transient devices of ngspice are noiseless, so noise_lsb is an estimate from .noise at the corner temperature. The preamplifier part is its differential output noise integrated from 1 kHz to 10 GHz and divided by the gain, because the latch samples the whole output noise. The latch part uses a replica of its tail and input pair at the start of evaluation (tail on, gates at the preamplifier output level, drains at VDDA). The replica's input-referred noise is integrated up to 1/(2 Tint), the noise bandwidth of an integration over Tint, and divided by the gain. Tint is read in the transient as the time from the internal clock edge to a 0.3 V fall of the pair drains.
 
-## 6. Limitations
+## 6. Offset
 
-The input pair and its common source load the floating plates, so a CDAC step reaches the pin difference with a coupling of 0.87 to 0.89. With 0.977 mV per converter LSB at VREFH = 1 V, one LSB at the pins is 0.85 to 0.87 mV rather than 0.93 mV, and the noise in converter LSB is 7 to 10 % higher than noise_lsb (0.154 at ff_hot). The coupling is a gain error common to every code.
+The offset bench (benches/comparator_offset.sp) has the same bias cell, plates and bridges as the comparator bench. A trial difference is placed in series with the 1 GOhm hold of the main plate, so each operating point puts it on the pins exactly. Every trial starts from its own operating point with the latch in reset and runs one evaluation, and Q at its end halves the search interval. Eleven trials over plus and minus 32 LSB give the threshold to 0.03 LSB. A threshold outside that span ends at an edge and fails the row. offset_lsb is the threshold divided by VREFH/1024 and by the coupling of the bench's plates (0.634 at tt), so it is the shift of every code. A 5 mV difference placed in series with the other plate's hold in a scratch copy read 4.99 mV.
 
-Kickback reaches the plates through the preamplifier, at most 0.057 LSB during an evaluation, and returns when the latch resets. Offset is not simulated in this bench. The replica in the bench copies the sizes of the latch's XMTAIL, XMINP and XMINN and must follow any change to them.
+The kit's mismatch models carry the variation. signoff selects the mos_tt_mismatch, res_typ_mismatch and cap_typ_mismatch libraries for a sampled run and sets the ngspice seed from the sample number. Every sg13_lv instance draws its own threshold, mobility, width and length deviation, scaled by the square root of m w l, and every rppd instance draws its own sheet resistance, width and length deviation. Devices written with m share one draw, which is why the pair devices are two instances.
+
+The row comparator_offset holds the worst |offset_lsb| of 20 seeds at tt to 25 LSB. The lowest level (0.0442 VREFH, code 45.3) must stay 20 codes above 0, and the highest level with the test offset on (0.9186 VREFH plus 16, code 956.6) 20 codes below 1023, so the offset may be at most min(45.3 - 20, 1003 - 956.6) = 25 LSB.
+
+The results below come from `signoff sim -j 1 signoff/almsar.toml comparator_offset`, which ran the 20 seeds of the row at tt in 155 CPU-seconds, about 8 s a seed.
+
+| Figure | Value |
+|---|---|
+| offset_lsb, mean of 20 seeds | -0.21 LSB |
+| offset_lsb, standard deviation | 1.76 LSB |
+| offset_mv at the pins, range | -3.07 to 1.75 mV |
+| abs_offset_lsb, worst of 20 (row, at most 25) | 4.20 LSB (seed 19) |
+| coupling | 0.741 to 0.748 |
+
+Two planted faults guard the new rows, each a patch under tests/faults/. With XMINN at a third of its width (preamp_pair_third_width) abs_offset_lsb reads 40.1 and 39.9 LSB on two seeds, and with XCPG left out (preamp_loop_no_compensation) loop_margin_deg reads 10.8 degrees at tt. Both runs were made with `signoff sim` on a patched copy of the project.
+
+## 7. Limitations
+
+The input pair and its common source load the floating plates even with the neutralisation, so a CDAC step reaches the pin difference with a coupling of 0.69 to 0.79 in this bench. A converter LSB at the pins is then 0.67 to 0.77 mV rather than the 0.93 mV that noise_lsb assumes, so the noise in converter LSB is noise_lsb times 0.93 / (0.977 coupling), at most 0.152 (ff, 125 C, 1.08 V). The coupling is a gain common to every code and does not move the codes.
+
+Kickback reaches the plates through the preamplifier, at most 0.055 LSB during an evaluation, and returns when the latch resets. The replica in the bench copies the sizes of the latch's XMTAIL, XMINP and XMINN and must follow any change to them.
+
+The power-down leakage of preamplifier and latch at ff_hot is 0.31 uA, against 0.17 uA before the reference loop and the bleed sources were added. It is part of the standby current, which is not met at ff_hot for other reasons (signoff/pending).

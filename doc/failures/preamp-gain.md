@@ -2,16 +2,22 @@
 
 ## Symptom
 
-The differential gain of the preamplifier is 6.65 at tt, 7.96 at ss_cold, 4.95 at ss_hot and 5.23 at ff_hot, against at least 8 at every corner.
+With plain rppd loads the differential gain of the preamplifier was 6.65 at tt, 7.96 at ss_cold, 4.95 at ss_hot and 5.23 at ff_hot, against at least 8 at every corner.
 
 ## Cause
 
-At ss_hot the supply is 1.08 V and the inputs sit at 0.6 V, so the source of the pair is near 0.3 V and a load drop of 0.55 V leaves the pair about 0.2 V of drain-source voltage. At 125 C and that voltage the lv NMOS in weak inversion has a gm/Id near 18 per volt but a gm/gds of only about 10 (a w = 40 um, l = 0.5 um device at 30 uA gave gm = 0.53 mS and gds = 50 uS). The bench bias is a fixed 10 uA, so the load drop also follows the rppd corner by plus or minus 10 %, and ff_hot has the smallest drop with the same low gm/Id.
-
-A scan with ideal tail sources and ideal load resistors covered pair widths of 10 to 120 um, lengths of 0.5 to 2 um and load drops of 0.45 to 0.65 V. It reached at most 6.0 at ss_hot and 7.4 at ff_hot. A longer channel does not help because the lower gm/Id cancels the higher output resistance.
+At 125 C the lv NMOS pair in weak inversion has a gm/Id near 18 to 20 per volt and a gm/gds of only 15 to 20 at 0.25 to 0.45 V of drain-source voltage (for example 17.9 and 19.5 for 40 um / 0.5 um at 30 uA and ss_hot). The gain of a resistor-loaded stage is gm/Id times the load drop before the output conductance, and the drop is bounded by the pair's headroom at 1.08 V. A scan with ideal tail sources and ideal load resistors over pair widths of 10 to 120 um, lengths of 0.5 to 2 um and load drops of 0.45 to 0.65 V reached at most 6.0 at ss_hot and 7.4 at ff_hot. A longer channel does not help because the lower gm/Id cancels the higher output resistance.
 
 ## Fix
 
-None was found within one resistor-loaded stage, and the first cut keeps the plain pair at the width and load drop that give the best gain at ss_hot. The same scan with PMOS bleed sources carrying half of each branch current (ideal sources) reached 8.0 at ss_hot, before the noise and output resistance of real PMOS devices. Cross-coupled positive feedback on the outputs was not tried. It multiplies the gain by 1/(1 - k), where k follows gm/Id over the corners, so it would widen the spread of both the gain and the output pole.
+PMOS bleed sources carry 4 of the 6 IREF of each branch, so the load resistance is three times that of a plain load at the same drop, and the pair was widened to 72 um (four fingers). The attempts are listed below. Each was run with `signoff sim signoff/almsar.toml comparator` at the named corners.
 
-The noise limit is met at this gain because the latch noise was lowered directly (see the note on latch noise). The row stays open.
+| Attempt | Pair | Bleed share | Load drop | Gain |
+|---|---|---|---|---|
+| plain loads, ideal 10 uA bias | 20 um / 0.5 um | none | 0.5 V | 4.95 (ss_hot) to 7.96 (ss_cold) |
+| bleed from IREF, plain NMOS mirror | 64 um / 0.5 um | 3 of 5 | 0.31 to 0.35 V | 7.44 (ff, 125 C, 1.08 V), 7.76 and 7.78 (ss_hot, two mirror sizes) |
+| bleed from a tail replica | 72 um / 0.5 um | 4 of 6 | 0.33 V | 8.45 (ff, 125 C, 1.08 V), 8.65 (ss_hot), 9.79 (ff_hot), 12.0 (tt), 13.9 (ss_cold) |
+
+The last design meets the row at the four corners and at the crossings of the comparator description (section 4). Cross-coupled positive feedback on the outputs was not used. It multiplies the gain by 1/(1 - k), where k follows gm/Id over the corners, so it would widen the spread of both the gain and the output pole.
+
+The wider pair and its Miller capacitance load the floating plates, and the coupling from a CDAC step to the pins fell from 0.87 to 0.58 to 0.69. Two 19 fF neutralisation capacitors, each from an input to the output on its own side, bring it back to 0.69 to 0.79. The noise in converter LSB is then at most 0.152 (ff, 125 C, 1.08 V), because the higher gain lowers the latch part.
