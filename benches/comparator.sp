@@ -3,7 +3,6 @@ comparator bench: preamp and StrongARM latch
 * comparator.sp  preamplifier and latch figures at one corner
 * ----------------------------------------------------------------------------
 
-.param vcm     = 0.6
 .param lsb     = 0.93m
 .param scale   = 1
 .param tedge   = 100p
@@ -105,7 +104,7 @@ HREP1    repout    repmid    VREPD1  1
 HREP2    repmid    0         VREPD2  -1
 
 * ----------------------------------------------------------------------------
-* Resistor noise check and temperature
+* Reference loop injections, resistor noise check and temperature
 * ----------------------------------------------------------------------------
 IINJPG   0         xpre.pg   dc 0 ac 0
 IINJREF  0         xpre.ref  dc 0 ac 0

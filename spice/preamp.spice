@@ -39,16 +39,17 @@ XMPGOFF PG    ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * ----------------------------------------------------------------------------
 XMFEED  TAILG PG    VDDA  VDDA  sg13_lv_pmos w=6u   l=1.5u  as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; PMOS unit
 XMTD    TAILG TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; NMOS unit
-XMTAIL  TAIL  TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u   m=12  ; 12 IREF, 0.1 V at ss_cold
+XMTAIL  TAIL  TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u   m=12  ; 12 IREF, saturated at 0.25 V (ss_cold)
 XMTOFF  TAILG ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; holds tail off in power-down
 
 * ----------------------------------------------------------------------------
 * Bleed bias from a replica of one tail unit
 * ----------------------------------------------------------------------------
-* The NMOS mirror runs 5 to 7 % high at 125 C, where the tail drain sits
-* above the diode. The replica unit sees the tail's own drain voltage through
-* a pair device at the same current density, and the bleed takes what it
-* carries less one sixth of 2 IREF, so the load current stays 2 IREF.
+* The tail mirror is off by several percent over temperature, because the
+* tail drain sits up to 0.15 V away from the diode. The replica unit sees the
+* tail's own drain voltage through a pair device at the same current density,
+* and the bleed takes what it carries less one sixth of 2 IREF, so the load
+* current stays 2 IREF whatever the mirror error.
 XMRT    RT    TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; NMOS unit
 XMRP    PB    VCM   RT    VSSA  sg13_lv_nmos w=12u  l=0.5u  as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; one sixth of XMINP
 XMRS    PB    PG    VDDA  VDDA  sg13_lv_pmos w=2u   l=1.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; one third of a PMOS unit
@@ -58,7 +59,7 @@ XMPBOFF PB    ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-XMINP   OUTN  INP   TAIL  VSSA  sg13_lv_nmos w=72u  l=0.5u  ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u  ; weak inversion, 6 IREF
+XMINP   OUTN  INP   TAIL  VSSA  sg13_lv_nmos w=72u  l=0.5u  ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u  ; weak inversion at 6 IREF, gm/Id near 20 at 125 C
 XMINN   OUTP  INN   TAIL  VSSA  sg13_lv_nmos w=72u  l=0.5u  ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u  ; matched to XMINP
 
 * ----------------------------------------------------------------------------
@@ -67,7 +68,7 @@ XMINN   OUTP  INN   TAIL  VSSA  sg13_lv_nmos w=72u  l=0.5u  ng=4 as=19.08p ad=13
 * Each bleed source carries 4 IREF of the 6 IREF branch current, so a load
 * unit drops 2 IREF RL = 0.3 VREFH and its resistance can be three times
 * that of a plain load at the same drop.
-XMHEAD  LOADS ENB   VDDA  VDDA  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; 10 mV drop, low leakage in power-down
+XMHEAD  LOADS ENB   VDDA  VDDA  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; small drop, low leakage in power-down
 XRLP    LOADS OUTP  VSSA  rppd  w=1u l=116u                                                         ; load unit RL, 30 kOhm
 XRLN    LOADS OUTN  VSSA  rppd  w=1u l=116u                                                         ; matched to XRLP
 XMBLP   OUTP  PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6  ; six bleed units
@@ -75,10 +76,10 @@ XMBLN   OUTN  PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps
 XCLP    OUTP  VSSA  cap_cmim w=6u l=6u                                                              ; sets the output pole
 XCLN    OUTN  VSSA  cap_cmim w=6u l=6u                                                              ; matched to XCLP
 
-* Cross-coupled neutralisation
-* Each capacitor from an input to the same-side output cancels most of the
-* Miller charge of the pair's gate-drain overlap, which would otherwise load
-* the floating plates by about 0.3 pF each at a gain of 12. It is kept below
+* Neutralisation
+* Each capacitor from an input to the output on its own side cancels most of
+* the Miller charge of the pair's gate-drain overlap, which would otherwise
+* add about 0.2 pF to each floating plate at a gain of 12. It is kept below
 * the overlap so that the plates never see a net positive feedback.
 XCNP    INP   OUTP  cap_cmim w=3.5u l=3.5u                                                          ; 19 fF, top plate on the input
 XCNN    INN   OUTN  cap_cmim w=3.5u l=3.5u                                                          ; matched to XCNP

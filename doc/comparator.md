@@ -97,6 +97,8 @@ The figures below come from `signoff sim signoff/almsar.toml comparator --corner
 | kickback_lsb |  | 0.030 | 0.019 | 0.017 | 0.055 | 0.021 | 0.043 | 0.054 | 0.043 |
 | noise in converter LSB | | 0.101 | 0.076 | 0.136 | 0.142 | 0.070 | 0.152 | 0.080 | 0.086 |
 
+In the macro, `signoff sim signoff/almsar.toml convert --corner tt` gave residual_lsb = 0.475 (row conversion_tt, at most 2) and active_ua = 133.7 (row active_current, at most 200), against 0.475 and 112.3 uA with the previous preamplifier. The run took 8.7 CPU-minutes, and 12.7 in an earlier run of the same deck on a busier machine. `signoff sim signoff/almsar.toml wake --corner ss_cold`, the corner with the slowest preamplifier wake-up, gave the right first code (428) at first_code_us = 1.470.
+
 Every comparator row holds at the four corners and at the four crossings. The lowest gain is 8.45 at ff, 125 C and 1.08 V, where the pair has the least drain-source voltage. The lowest phase margin is 50.7 degrees at ff, -40 C and 1.32 V, where the OTA and XMREF have the most gm. One comparator run took 31 to 38 CPU-seconds (`/usr/bin/time -f %U` around `signoff sim`).
 
 ## 5. Testbench
