@@ -58,6 +58,10 @@ ACLKDRV  [clkdig]  [clkc]    tolevels
 .include $ROOT/spice/latch.spice
 
 XPRE     vdda      0  inp  inn  vcm  nbias  en  outp  outn  preamp
+
+* Starting guesses for the reference loop, without which the operating point
+* at ss_cold falls back to a transient ramp
+.nodeset v(xpre.pg)=0.5 v(xpre.ref)=0.6 v(xpre.tailg)=0.35 v(xpre.pb)=0.5 v(xpre.otam)=0.5
 XLAT     vdda      0  outp outn clkc   q   qb          latch
 CWIREQ   q         0  10f
 

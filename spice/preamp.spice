@@ -13,9 +13,9 @@ XMENIN  ENI   ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 XMENIP  ENI   ENB   VDDA  VDDA  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; balanced edges
 
 * ----------------------------------------------------------------------------
-* Reference current, VCM over four load units
+* Reference current, VCM over three load units
 * ----------------------------------------------------------------------------
-* The loop holds REF at VCM, so IREF = 0.6 VREFH / (4 RL). Every current of
+* The loop holds REF at VCM, so IREF = 0.6 VREFH / (3 RL). Every current of
 * the stage is mirrored from IREF, so the load drops follow VREFH and the
 * rppd ratio only, whatever the constant-gm current does.
 XMOT    OTAT  NBIAS OTAS  VSSA  sg13_lv_nmos w=1u   l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1/4 of the bias diode
@@ -27,12 +27,12 @@ XMOLB   PG    OTAM  VDDA  VDDA  sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps
 XCPG    PG    VDDA  cap_cmim w=26u l=26u                                                             ; dominant pole of the loop
 
 XMREF   REF   PG    VDDA  VDDA  sg13_lv_pmos w=6u   l=1.5u  as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; PMOS unit, IREF
-XRR1    REF   R1    VSSA  rppd  w=1u l=116u                                                         ; load unit
-XRR2    R1    R2    VSSA  rppd  w=1u l=116u                                                         ; load unit
-XRR3    R2    R3    VSSA  rppd  w=1u l=116u                                                         ; load unit
-XRR4    R3    VSSA  VSSA  rppd  w=1u l=116u                                                         ; load unit
+XRR1    REF   R1    VSSA  rppd  w=1u l=155u                                                         ; load unit
+XRR2    R1    R2    VSSA  rppd  w=1u l=155u                                                         ; load unit
+XRR3    R2    VSSA  VSSA  rppd  w=1u l=155u                                                         ; load unit
 
 XMPGOFF PG    ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; parks PG in power-down
+XMOMOFF OTAM  ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; parks OTAM in power-down
 
 * ----------------------------------------------------------------------------
 * Tail, twelve NMOS units
@@ -41,6 +41,7 @@ XMFEED  TAILG PG    VDDA  VDDA  sg13_lv_pmos w=6u   l=1.5u  as=2.04p ad=2.04p ps
 XMTD    TAILG TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; NMOS unit
 XMTAIL  TAIL  TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u   m=12  ; 12 IREF, saturated at 0.25 V (ss_cold)
 XMTOFF  TAILG ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; holds tail off in power-down
+XMTLOFF TAIL  ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; holds the pair sources in power-down
 
 * ----------------------------------------------------------------------------
 * Bleed bias from a replica of one tail unit
@@ -48,41 +49,33 @@ XMTOFF  TAILG ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * The tail mirror is off by several percent over temperature, because the
 * tail drain sits up to 0.15 V away from the diode. The replica unit sees the
 * tail's own drain voltage through a pair device at the same current density,
-* and the bleed takes what it carries less one sixth of 2 IREF, so the load
-* current stays 2 IREF whatever the mirror error.
+* and the bleed takes what it carries less one sixth of 1.5 IREF, so the load
+* current stays 1.5 IREF whatever the mirror error.
 XMRT    RT    TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; NMOS unit
-XMRP    PB    VCM   RT    VSSA  sg13_lv_nmos w=12u  l=0.5u  as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; one sixth of XMINP
-XMRS    PB    PG    VDDA  VDDA  sg13_lv_pmos w=2u   l=1.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; one third of a PMOS unit
-XMBD    PB    PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; bleed unit, 2/3 IREF
+XMRP    PB    VCM   RT    VSSA  sg13_lv_nmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one sixth of XMINP
+XMRS    PB    PG    VDDA  VDDA  sg13_lv_pmos w=1.5u l=1.5u  as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; a quarter of a PMOS unit
+XMBD    PB    PB    VDDA  VDDA  sg13_lv_pmos w=4.5u l=1.5u  as=1.53p ad=1.53p ps=9.68u pd=9.68u    ; bleed unit, 3/4 IREF
 XMPBOFF PB    ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; parks PB in power-down
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-XMINP   OUTN  INP   TAIL  VSSA  sg13_lv_nmos w=72u  l=0.5u  ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u  ; weak inversion at 6 IREF, gm/Id near 20 at 125 C
-XMINN   OUTP  INN   TAIL  VSSA  sg13_lv_nmos w=72u  l=0.5u  ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u  ; matched to XMINP
+XMINP   OUTN  INP   TAIL  VSSA  sg13_lv_nmos w=24u  l=0.5u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; 6 IREF, width limited by the charge it takes from the plates
+XMINN   OUTP  INN   TAIL  VSSA  sg13_lv_nmos w=24u  l=0.5u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; matched to XMINP
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* Each bleed source carries 4 IREF of the 6 IREF branch current, so a load
-* unit drops 2 IREF RL = 0.3 VREFH and its resistance can be three times
+* Each bleed source carries 4.5 IREF of the 6 IREF branch current, so a load
+* unit drops 1.5 IREF RL = 0.3 VREFH and its resistance can be four times
 * that of a plain load at the same drop.
 XMHEAD  LOADS ENB   VDDA  VDDA  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; small drop, low leakage in power-down
-XRLP    LOADS OUTP  VSSA  rppd  w=1u l=116u                                                         ; load unit RL, 30 kOhm
-XRLN    LOADS OUTN  VSSA  rppd  w=1u l=116u                                                         ; matched to XRLP
-XMBLP   OUTP  PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6  ; six bleed units
-XMBLN   OUTN  PB    VDDA  VDDA  sg13_lv_pmos w=4u   l=1.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u m=6  ; matched to XMBLP
+XRLP    LOADS OUTP  VSSA  rppd  w=1u l=155u                                                         ; load unit RL, 40 kOhm
+XRLN    LOADS OUTN  VSSA  rppd  w=1u l=155u                                                         ; matched to XRLP
+XMBLP   OUTP  PB    VDDA  VDDA  sg13_lv_pmos w=4.5u l=1.5u  as=1.53p ad=1.53p ps=9.68u pd=9.68u m=6  ; six bleed units
+XMBLN   OUTN  PB    VDDA  VDDA  sg13_lv_pmos w=4.5u l=1.5u  as=1.53p ad=1.53p ps=9.68u pd=9.68u m=6  ; matched to XMBLP
 XCLP    OUTP  VSSA  cap_cmim w=6u l=6u                                                              ; sets the output pole
 XCLN    OUTN  VSSA  cap_cmim w=6u l=6u                                                              ; matched to XCLP
-
-* Neutralisation
-* Each capacitor from an input to the output on its own side cancels most of
-* the Miller charge of the pair's gate-drain overlap, which would otherwise
-* add about 0.2 pF to each floating plate at a gain of 12. It is kept below
-* the overlap so that the plates never see a net positive feedback.
-XCNP    INP   OUTP  cap_cmim w=3.5u l=3.5u                                                          ; 19 fF, top plate on the input
-XCNN    INN   OUTN  cap_cmim w=3.5u l=3.5u                                                          ; matched to XCNP
 
 * ----------------------------------------------------------------------------
 * Output clamps for power-down

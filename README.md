@@ -29,7 +29,7 @@ The files are listed below. Each analog block is one subcircuit in its own file.
 | spice/sampler.spice | bootstrapped gate driver with cascoded pull-down (two instances) |
 | spice/cdac_drive.spice | element drivers, input switches, VCM and VREFL switches, sampler delay |
 | spice/cdac_array.spice | main and replica arrays of 64 units of 25.6 fF, bridge 25.81 fF, dummies |
-| spice/preamp.spice | resistively loaded NMOS pair with PMOS bleed sources, tail set by VCM over rppd load units |
+| spice/preamp.spice | resistively loaded NMOS pair with PMOS bleed sources, currents set by VCM over rppd load units |
 | spice/latch.spice | StrongARM latch with SR output latch |
 | spice/almsar_core.spice, spice/almsar.spice | analog core, and the macro with the sequencer |
 | rtl/almsar_seq.sv | sequencer |
@@ -65,7 +65,7 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 | wake | wake.first_code_us (us) | at most 2 | 1.470 | 1.470 | 1.470 | 1.470 |
 | standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.48 (missed) |
 | active_current | convert.active_ua (uA) | at most 200 at tt | 133.7 | 73.5 | 118.7 | 181.9 |
-| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.035 | | | |
+| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.186 | | | |
 | bias_startup | bias.powerup_us (us) | at most 1 | 0.040 | 0.043 | 0.069 | 0.041 |
 | bias_loop | bias.loop_gain | at most 0.8 | 0.528 | 0.537 | 0.545 | 0.538 |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
@@ -76,17 +76,17 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 | sampler_stress | sampler.stress_v (V) | at most 1.65 | 1.423 | 1.445 | 1.376 | 1.500 |
 | sampler_drive | sampler.boost_vdda | at least 0.85 | 0.906 | 0.910 | 0.910 | 0.891 |
 | sampler_turn_on | sampler.ton_ns (ns) | at most 5 | 0.63 | 1.02 | 1.02 | 0.44 |
-| comparator_pole | comparator.pole_mhz (MHz) | 45 to 110 | 68.8 | 59.2 | 63.8 | 80.6 |
-| comparator_noise | comparator.noise_lsb (LSB, estimate from .noise) | at most 0.17 | 0.078 | 0.059 | 0.112 | 0.112 |
-| comparator_gain | comparator.gain | at least 8 | 12.04 | 13.93 | 8.65 | 9.79 |
-| comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.70 | 1.35 | 1.24 | 0.49 |
-| comparator_loop_margin | comparator.loop_margin_deg (deg) | at least 45 | 59.1 | 58.7 | 67.2 | 61.0 |
-| comparator_offset | comparator_offset.abs_offset_lsb (LSB), worst of 20 seeds | at most 25 at tt | 4.20 | | | |
-| offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 16.07, 16.10 | | | |
+| comparator_pole | comparator.pole_mhz (MHz) | 45 to 110 | 73.5 | 64.3 | 66.0 | 83.0 |
+| comparator_noise | comparator.noise_lsb (LSB, estimate from .noise) | at most 0.17 | 0.101 | 0.077 | 0.139 | 0.142 |
+| comparator_gain | comparator.gain | at least 8 | 11.67 | 13.31 | 8.72 | 9.68 |
+| comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.72 | 1.45 | 1.27 | 0.49 |
+| comparator_loop_margin | comparator.loop_margin_deg (deg) | at least 45 | 58.7 | 58.3 | 66.9 | 60.6 |
+| comparator_offset | comparator_offset.abs_offset_lsb (LSB), worst of 20 seeds | at most 25 at tt | 6.16 | | | |
+| offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 15.56, 15.75 | | | |
 | offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
 | offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
 
-All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN, except the comparator rows, which come from `signoff sim` runs of the comparator and comparator_offset benches on the present preamplifier (doc/comparator.md, sections 4 and 6), and the tt column of conversion and active_current, which comes from one `signoff sim signoff/almsar.toml convert --corner tt` on it. The other corners of those two rows were simulated with the previous preamplifier. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
+All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN, except the comparator rows, which come from `signoff sim` runs of the comparator and comparator_offset benches on the present preamplifier (doc/comparator.md, sections 4 and 6), the offset rows, from one `signoff sim signoff/almsar.toml offset --corner tt` on it, and the tt column of conversion and active_current, from one `signoff sim signoff/almsar.toml convert --corner tt` on it. The other corners of conversion and active_current, and the wake rows, were simulated with the previous preamplifier. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
 
 One convert run at tt (14 frames, 14.85 us) took 10.0 CPU-minutes on one ngspice thread, the offset run 11.6, a wake run 2.8 and a standby run 2.5. The whole CI took 16.5 minutes of wall time on 8 cores.
 

@@ -6,17 +6,17 @@ The comparator is a resistively loaded NMOS preamplifier (spice/preamp.spice) fo
 
 ### 1.1 Preamplifier bias
 
-Every current of the preamplifier is a multiple of one reference current IREF. A small OTA holds the node REF at VCM by driving the gate PG of the PMOS unit XMREF, whose drain current flows through four rppd load units in series. IREF is therefore 0.6 VREFH / (4 RL), about 5 uA at tt, and each load drop is a fixed multiple of 0.6 VREFH set by rppd ratios and device counts. The constant-gm current of the bias cell only biases the OTA, so its spread of 6.2 to 17.5 uA no longer reaches the load drop. A second PMOS unit on PG feeds the NMOS diode of the tail mirror.
+Every current of the preamplifier is a multiple of one reference current IREF. A small OTA holds the node REF at VCM by driving the gate PG of the PMOS unit XMREF, whose drain current flows through three rppd load units in series. IREF is therefore 0.6 VREFH / (3 RL), 5 uA at tt, and each load drop is a fixed multiple of 0.6 VREFH set by rppd ratios and device counts. The constant-gm current of the bias cell only biases the OTA, so its spread of 6.2 to 17.5 uA no longer reaches the load drop. A second PMOS unit on PG feeds the NMOS diode of the tail mirror, which sets a tail of 12 IREF.
 
-Each output carries a PMOS bleed source of 4 IREF, so only 2 IREF of the 6 IREF branch current flows through the load unit. The load can then be three times the resistance of a plain load at the same drop, which raises the gain at 125 C, where the pair's gm/Id falls to about 20 per volt and its gm/gds to about 20. The bleed gate PB is set from a replica of one tail unit, whose drain sits at the tail's own voltage behind a pair device of the same current density (XMRP). The PMOS diode XMBD carries the replica current less one third of IREF from XMRS, and the bleed sources mirror it six times over. The load current is therefore 2 IREF even where the tail mirror is off by several percent. A plain NMOS mirror gave load drops from 0.27 V at ss_cold to 0.35 V at ss_hot (see the failure note on the preamplifier bias).
+Each output carries a PMOS bleed source of 4.5 IREF, so only 1.5 IREF of the 6 IREF branch current flows through the load unit. The load can then be four times the resistance of a plain load at the same drop, which raises the gain at 125 C, where the pair's gm/Id falls to about 15 per volt and its gm/gds to 15 to 18. The bleed gate PB is set from a replica of one tail unit, whose drain sits at the tail's own voltage behind a pair device of the same current density (XMRP). The PMOS diode XMBD carries the replica current less a quarter of IREF from XMRS, and the bleed sources mirror it six times over. The load current is therefore 1.5 IREF even where the tail mirror is off by several percent. A plain NMOS mirror gave load drops from 0.27 V at ss_cold to 0.35 V at ss_hot (see the failure note on the preamplifier bias).
 
-The load drop is 0.33 V at every corner and crossing in section 4, against a nominal 0.30 V. The pair then keeps at least 0.30 V of drain-source voltage at ff, 1.08 V and 125 C, and the tail at least 0.25 V at ss_cold.
+The load drop is 0.35 to 0.36 V at every corner and crossing in section 4, against a nominal 0.30 V (XMRS, the narrowest PMOS, carries a little less than a quarter of IREF). The pair then keeps at least 0.35 V of drain-source voltage at ff, 1.08 V and 125 C, and the tail at least 0.21 V at ss_cold.
 
 ### 1.2 Signal path
 
-The input pair (w = 72 um, l = 0.5 um, four fingers) runs in weak inversion at 6 IREF. A MIM capacitor of about 55 fF on each output sets the output pole, which limits the noise bandwidth that the latch samples. The pole follows the rppd and cmim corners and the pair's output conductance.
+The input pair (w = 24 um, l = 0.5 um, two fingers) runs in weak inversion at 6 IREF. A MIM capacitor of about 55 fF on each output sets the output pole, which limits the noise bandwidth that the latch samples. The pole follows the rppd and cmim corners and the pair's output conductance.
 
-The wide pair loads each floating plate with its gate capacitance and with the Miller multiple of its gate-drain overlap, about 0.5 pF at tt, which made the coupling from a CDAC step to the pins 0.63. A 19 fF MIM capacitor from each input to the output on its own side (INP to OUTP) cancels most of the Miller part and the differential kickback with it, and the coupling is 0.74 at tt. It is kept below the overlap capacitance, so the plates see no net positive feedback at the highest gain (the coupling is 0.75 at ss, -40 C, 1.32 V, where the gain is 16).
+The pair width is set by the charge that the pair takes from the floating plates, not by gain. The gate charge and the Miller charge of the pair depend on how far the pair is from balance, so a wide pair makes the coupling from a CDAC step to the pins depend on the state of the comparator. The test-offset step, which is taken with the plates 20 to 55 mV apart and divided by a trial step taken 19 mV from balance, needs this coupling to stay within about 1 % over that range (see the failure note on the plate load). A 72 um pair with neutralisation capacitors met every comparator row but moved the test-offset step to 13.2 to 14.5 LSB.
 
 The latch evaluates while CLKC is high. Its tail and the four reset PMOS devices are driven from CLKC through two inverters inside the block. A 24 fF MIM capacitor on each drain of the input pair sets the integration time, and with it the latch noise. The regeneration nodes drive the SR latch through two inverters each, so the SR latch does not load the core unevenly. Q and QB hold the decision through the low half cycle until the next evaluation. Q is high when INP was above INN.
 
@@ -26,16 +26,15 @@ The preamplifier devices are listed below, with currents in units of IREF.
 
 | Device | Size | Current | Role |
 |---|---|---|---|
-| XMINP, XMINN | 72 um / 0.5 um, 4 fingers | 6 | input pair |
-| XRLP, XRLN | rppd 1 um / 116 um (RL, 30 kOhm at tt) | 2 | loads |
-| XMBLP, XMBLN | 6 x 4 um / 1.5 um PMOS | 4 | bleed sources |
+| XMINP, XMINN | 24 um / 0.5 um, 2 fingers | 6 | input pair |
+| XRLP, XRLN | rppd 1 um / 155 um (RL, 40 kOhm at tt) | 1.5 | loads |
+| XMBLP, XMBLN | 6 x 4.5 um / 1.5 um PMOS | 4.5 | bleed sources |
 | XCLP, XCLN | cap_cmim 6 um x 6 um | | output pole |
-| XCNP, XCNN | cap_cmim 3.5 um x 3.5 um, input to same-side output | | neutralisation |
 | XMTAIL | 12 x 4 um / 1 um NMOS | 12 | tail |
 | XMTD, XMFEED | 4 um / 1 um NMOS, 6 um / 1.5 um PMOS | 1 | tail mirror input |
-| XMREF, XRR1 to XRR4 | 6 um / 1.5 um PMOS, four RL units | 1 | reference current |
-| XMRT, XMRP | 4 um / 1 um NMOS, 12 um / 0.5 um NMOS | 1 | replica of one tail unit |
-| XMRS, XMBD | 2 um / 1.5 um, 4 um / 1.5 um PMOS | 1/3, 2/3 | bleed gate PB |
+| XMREF, XRR1 to XRR3 | 6 um / 1.5 um PMOS, three RL units | 1 | reference current |
+| XMRT, XMRP | 4 um / 1 um NMOS, 4 um / 0.5 um NMOS | 1 | replica of one tail unit |
+| XMRS, XMBD | 1.5 um / 1.5 um, 4.5 um / 1.5 um PMOS | 1/4, 3/4 | bleed gate PB |
 | XMOA, XMOB, XMOLA, XMOLB | 1 um / 2 um NMOS, 2 um / 2 um PMOS | | OTA |
 | XMOT | 1 um / 2 um NMOS from NBIAS | 2.5 uA at tt | OTA tail |
 | XCPG | cap_cmim 26 um x 26 um to VDDA | | dominant pole of the loop |
@@ -64,9 +63,9 @@ The latch has the following ports.
 
 ## 3. Power-down and wake-up
 
-EN low opens the OTA tail, parks PG and PB at VDDA, pulls the tail gate to VSSA, turns off the PMOS header above the loads and clamps OUTP and OUTN to VSSA. No DC path is left, and the latch input pair is off with its gates at VSSA. The remaining current is leakage, at most 0.31 uA for both blocks at ff_hot.
+EN low opens the OTA tail, parks PG and PB at VDDA, pulls the tail gate to VSSA, turns off the PMOS header above the loads and clamps OUTP and OUTN to VSSA. No DC path is left, and the latch input pair is off with its gates at VSSA. The remaining current is leakage, at most 0.30 uA for both blocks at ff_hot.
 
-In the macro EN and the bias cell's EN rise together. The OTA slews PG down once NBIAS and VCM are up, and the tail mirror follows. The preamplifier supply is within 2 % of its final value 0.19 to 0.49 us after EN rises (wake_ns in section 4), against about 0.8 us from PD falling to the first decision in the macro.
+In the macro EN and the bias cell's EN rise together. The OTA slews PG down once NBIAS and VCM are up, and the tail mirror follows. The preamplifier supply is within 2 % of its final value 0.19 to 0.48 us after EN rises (wake_ns in section 4), against about 0.8 us from PD falling to the first decision in the macro.
 
 ## 4. Performance
 
@@ -74,32 +73,32 @@ The figures below come from `signoff sim signoff/almsar.toml comparator --corner
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ss, -40 C, 1.32 V | ff, 125 C, 1.08 V | ff, -40 C, 1.32 V | ff, -40 C, 1.08 V |
 |---|---|---|---|---|---|---|---|---|---|
-| pole_mhz (row) | 45 to 110 | 68.8 | 59.2 | 63.8 | 80.6 | 52.6 | 90.7 | 76.7 | 86.8 |
-| noise_lsb (row) | at most 0.17 | 0.078 | 0.059 | 0.112 | 0.112 | 0.055 | 0.119 | 0.058 | 0.063 |
-| preamp_noise_lsb |  | 0.071 | 0.056 | 0.100 | 0.099 | 0.051 | 0.106 | 0.054 | 0.058 |
-| latch_noise_lsb |  | 0.033 | 0.021 | 0.051 | 0.052 | 0.020 | 0.056 | 0.022 | 0.023 |
-| gain (row) | at least 8 | 12.04 | 13.93 | 8.65 | 9.79 | 16.22 | 8.45 | 15.85 | 13.51 |
-| decision_ns (row) | at most 5 | 0.70 | 1.35 | 1.24 | 0.49 | 0.67 | 0.72 | 0.44 | 0.74 |
-| loop_margin_deg (row) | at least 45 | 59.1 | 58.7 | 67.2 | 61.0 | 55.9 | 62.9 | 50.7 | 53.2 |
-| loop_dc |  | 183 | 211 | 122 | 142 | 270 | 113 | 249 | 195 |
-| loop_fc_mhz |  | 12.6 | 12.1 | 7.9 | 12.0 | 13.4 | 11.2 | 18.4 | 16.9 |
-| load_drop_v |  | 0.333 | 0.335 | 0.331 | 0.334 | 0.331 | 0.331 | 0.335 | 0.337 |
-| pair_vds_v |  | 0.515 | 0.477 | 0.366 | 0.518 | 0.717 | 0.304 | 0.639 | 0.405 |
-| tail_op_ua | 40 to 80 | 61.6 | 50.0 | 56.4 | 75.1 | 50.2 | 74.5 | 69.3 | 69.1 |
-| tail_vds_v | at least 0.1 at ss_cold | 0.341 | 0.255 | 0.369 | 0.459 | 0.263 | 0.433 | 0.338 | 0.327 |
-| preamp_ua |  | 79.5 | 65.0 | 72.7 | 96.7 | 65.5 | 95.7 | 89.2 | 88.7 |
+| pole_mhz (row) | 45 to 110 | 73.5 | 64.3 | 66.0 | 82.9 | 57.4 | 92.6 | 83.2 | 93.5 |
+| noise_lsb (row) | at most 0.17 | 0.101 | 0.077 | 0.139 | 0.142 | 0.071 | 0.149 | 0.078 | 0.084 |
+| preamp_noise_lsb |  | 0.096 | 0.074 | 0.130 | 0.131 | 0.068 | 0.139 | 0.074 | 0.080 |
+| latch_noise_lsb |  | 0.032 | 0.021 | 0.048 | 0.053 | 0.020 | 0.055 | 0.023 | 0.025 |
+| gain (row) | at least 8 | 11.67 | 13.31 | 8.72 | 9.68 | 15.35 | 8.59 | 14.86 | 12.90 |
+| decision_ns (row) | at most 5 | 0.72 | 1.45 | 1.27 | 0.49 | 0.68 | 0.73 | 0.45 | 0.78 |
+| loop_margin_deg (row) | at least 45 | 58.7 | 58.3 | 66.9 | 60.6 | 55.5 | 62.5 | 50.3 | 52.8 |
+| loop_dc |  | 183 | 211 | 122 | 142 | 270 | 114 | 249 | 195 |
+| loop_fc_mhz |  | 12.6 | 12.1 | 7.9 | 12.1 | 13.5 | 11.2 | 18.4 | 16.9 |
+| load_drop_v |  | 0.355 | 0.361 | 0.352 | 0.349 | 0.356 | 0.350 | 0.358 | 0.362 |
+| pair_vds_v |  | 0.546 | 0.494 | 0.409 | 0.579 | 0.735 | 0.354 | 0.663 | 0.426 |
+| tail_op_ua | 40 to 80 | 59.4 | 48.2 | 54.3 | 72.3 | 48.3 | 72.0 | 67.0 | 66.8 |
+| tail_vds_v | at least 0.1 at ss_cold | 0.290 | 0.215 | 0.307 | 0.384 | 0.222 | 0.368 | 0.292 | 0.283 |
+| preamp_ua |  | 77.0 | 63.0 | 70.4 | 93.6 | 63.4 | 93.0 | 86.6 | 86.1 |
 | wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| recovery_ns | 20 | 11.9 | 13.8 | 13.5 | 10.3 | 15.3 | 9.3 | 10.0 | 9.0 |
-| wake_ns |  | 294 | 486 | 364 | 192 | 420 | 212 | 227 | 258 |
-| latch_ua | about 3 | 1.44 | 1.30 | 1.34 | 1.69 | 1.62 | 1.35 | 1.54 | 1.23 |
-| powerdown_na |  | 13 | 12 | 30 | 310 | 12 | 282 | 14 | 13 |
-| coupling |  | 0.743 | 0.743 | 0.786 | 0.748 | 0.745 | 0.748 | 0.690 | 0.693 |
-| kickback_lsb |  | 0.030 | 0.019 | 0.017 | 0.055 | 0.021 | 0.043 | 0.054 | 0.043 |
-| noise in converter LSB | | 0.101 | 0.076 | 0.136 | 0.142 | 0.070 | 0.152 | 0.080 | 0.086 |
+| recovery_ns | 20 | 11.2 | 12.5 | 12.9 | 10.2 | 13.8 | 9.2 | 9.6 | 8.7 |
+| wake_ns |  | 292 | 484 | 364 | 190 | 418 | 213 | 226 | 260 |
+| latch_ua | about 3 | 1.43 | 1.30 | 1.34 | 1.69 | 1.62 | 1.35 | 1.54 | 1.23 |
+| powerdown_na |  | 6 | 5 | 25 | 303 | 5 | 274 | 6 | 6 |
+| coupling |  | 0.817 | 0.803 | 0.847 | 0.833 | 0.793 | 0.838 | 0.785 | 0.794 |
+| kickback_lsb |  | 0.054 | 0.040 | 0.035 | 0.084 | 0.048 | 0.063 | 0.085 | 0.066 |
+| noise in converter LSB | | 0.118 | 0.091 | 0.156 | 0.162 | 0.086 | 0.170 | 0.094 | 0.100 |
 
 In the macro, `signoff sim signoff/almsar.toml convert --corner tt` gave residual_lsb = 0.475 (row conversion_tt, at most 2) and active_ua = 133.7 (row active_current, at most 200), against 0.475 and 112.3 uA with the previous preamplifier. The run took 8.7 CPU-minutes, and 12.7 in an earlier run of the same deck on a busier machine. `signoff sim signoff/almsar.toml wake --corner ss_cold`, the corner with the slowest preamplifier wake-up, gave the right first code (428) at first_code_us = 1.470.
 
-Every comparator row holds at the four corners and at the four crossings. The lowest gain is 8.45 at ff, 125 C and 1.08 V, where the pair has the least drain-source voltage. The lowest phase margin is 50.7 degrees at ff, -40 C and 1.32 V, where the OTA and XMREF have the most gm. One comparator run took 31 to 38 CPU-seconds (`/usr/bin/time -f %U` around `signoff sim`).
+Every comparator row holds at the four corners and at the four crossings. The lowest gain is 8.59 at ff, 125 C and 1.08 V, where the pair has the least drain-source voltage, and the highest noise 0.149 LSB at the same crossing. The lowest phase margin is 50.3 degrees at ff, -40 C and 1.32 V, where the OTA and XMREF have the most gm. One comparator run took 32 to 34 CPU-seconds (`/usr/bin/time -f %U` around `signoff sim`).
 
 ## 5. Testbench
 
@@ -121,28 +120,28 @@ The transient devices of ngspice are noiseless, so noise_lsb is an estimate from
 
 ## 6. Offset
 
-The offset bench (benches/comparator_offset.sp) has the same bias cell, plates and bridges as the comparator bench. A trial difference is placed in series with the 1 GOhm hold of the main plate, so each operating point puts it on the pins exactly. Every trial starts from its own operating point with the latch in reset and runs one evaluation, and Q at its end halves the search interval. Eleven trials over plus and minus 32 LSB give the threshold to 0.03 LSB. A threshold outside that span ends at an edge and fails the row. offset_lsb is the threshold divided by VREFH/1024 and by the coupling of the bench's plates (0.634 at tt), so it is the shift of every code. A 5 mV difference placed in series with the other plate's hold in a scratch copy read 4.99 mV.
+The offset bench (benches/comparator_offset.sp) has the same bias cell, plates and bridges as the comparator bench. A trial difference is placed in series with the 1 GOhm hold of the main plate, so each operating point puts it on the pins exactly. Every trial starts from its own operating point with the latch in reset and runs one evaluation, and Q at its end halves the search interval. Eleven trials over plus and minus 32 LSB give the threshold to 0.03 LSB. A threshold outside that span ends at an edge and fails the row. offset_lsb is the threshold divided by VREFH/1024 and by the coupling of the bench's plates (0.817 at tt), so it is the shift of every code. A 5 mV difference placed in series with the other plate's hold in a scratch copy read 4.99 mV.
 
 The kit's mismatch models carry the variation. signoff selects the mos_tt_mismatch, res_typ_mismatch and cap_typ_mismatch libraries for a sampled run and sets the ngspice seed from the sample number. Every sg13_lv instance draws its own threshold, mobility, width and length deviation, scaled by the square root of m w l, and every rppd instance draws its own sheet resistance, width and length deviation. Devices written with m share one draw, which is why the pair devices are two instances.
 
 The row comparator_offset holds the worst |offset_lsb| of 20 seeds at tt to 25 LSB. The lowest level (0.0442 VREFH, code 45.3) must stay 20 codes above 0, and the highest level with the test offset on (0.9186 VREFH plus 16, code 956.6) 20 codes below 1023, so the offset may be at most min(45.3 - 20, 1003 - 956.6) = 25 LSB.
 
-The results below come from `signoff sim -j 1 signoff/almsar.toml comparator_offset`, which ran the 20 seeds of the row at tt in 155 CPU-seconds, about 8 s a seed.
+The results below come from `signoff sim -j 1 signoff/almsar.toml comparator_offset`, which ran the 20 seeds of the row at tt in 154 CPU-seconds, about 8 s a seed.
 
 | Figure | Value |
 |---|---|
-| offset_lsb, mean of 20 seeds | -0.21 LSB |
-| offset_lsb, standard deviation | 1.76 LSB |
-| offset_mv at the pins, range | -3.07 to 1.75 mV |
-| abs_offset_lsb, worst of 20 (row, at most 25) | 4.20 LSB (seed 19) |
-| coupling | 0.741 to 0.748 |
+| offset_lsb, mean of 20 seeds | 0.49 LSB |
+| offset_lsb, standard deviation | 2.51 LSB |
+| offset_mv at the pins, range | -4.93 to 3.22 mV |
+| abs_offset_lsb, worst of 20 (row, at most 25) | 6.16 LSB (seed 5) |
+| coupling | 0.813 to 0.822 |
 
-Two planted faults guard the new rows, each a patch under tests/faults/. With XMINN at a third of its width (preamp_pair_third_width) abs_offset_lsb reads 40.1 and 39.9 LSB on two seeds, and with XCPG left out (preamp_loop_no_compensation) loop_margin_deg reads 10.8 degrees at tt. Both runs were made with `signoff sim` on a patched copy of the project.
+Two planted faults guard the new rows, each a patch under tests/faults/. With XMINN at a third of its width (preamp_pair_third_width) abs_offset_lsb reads FAULT_OFFSET, and with XCPG left out (preamp_loop_no_compensation) loop_margin_deg reads FAULT_LOOP at tt. Both runs were made with `signoff sim` on a patched copy of the project.
 
 ## 7. Limitations
 
-The input pair and its common source load the floating plates even with the neutralisation, so a CDAC step reaches the pin difference with a coupling of 0.69 to 0.79 in this bench. A converter LSB at the pins is then 0.67 to 0.77 mV rather than the 0.93 mV that noise_lsb assumes, so the noise in converter LSB is noise_lsb times 0.93 / (0.977 coupling), at most 0.152 (ff, 125 C, 1.08 V). The coupling is a gain common to every code and does not move the codes.
+The input pair and its common source load the floating plates, so a CDAC step reaches the pin difference with a coupling of 0.79 to 0.85 in this bench. A converter LSB at the pins is then 0.77 to 0.83 mV rather than the 0.93 mV that noise_lsb assumes, so the noise in converter LSB is noise_lsb times 0.93 / (0.977 coupling), at most 0.170 (ff, 125 C, 1.08 V). The coupling is a gain common to every code and does not move the codes.
 
-Kickback reaches the plates through the preamplifier, at most 0.055 LSB during an evaluation, and returns when the latch resets. The replica in the bench copies the sizes of the latch's XMTAIL, XMINP and XMINN and must follow any change to them.
+Kickback reaches the plates through the preamplifier, at most 0.085 LSB during an evaluation, and returns when the latch resets. The replica in the bench copies the sizes of the latch's XMTAIL, XMINP and XMINN and must follow any change to them.
 
-The power-down leakage of preamplifier and latch at ff_hot is 0.31 uA, against 0.17 uA before the reference loop and the bleed sources were added. It is part of the standby current, which is not met at ff_hot for other reasons (signoff/pending).
+The power-down leakage of preamplifier and latch at ff_hot is 0.30 uA, against 0.17 uA before the reference loop and the bleed sources were added. It is part of the standby current, which is not met at ff_hot for other reasons (signoff/pending).

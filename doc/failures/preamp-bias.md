@@ -12,4 +12,4 @@ A constant-gm current keeps gm times a resistance constant, not a current times 
 
 The tail is now set by VCM over four rppd load units, through an OTA loop that holds REF at VCM, and the comparator bench takes NBIAS and VCM from the bias cell. The loop's phase margin is printed at every corner and held by the row comparator_loop_margin.
 
-The first cut of the loop mirrored the tail and the bleed sources straight from IREF. Its load drop ran from 0.27 V at ss_cold to 0.35 V at ss_hot, because the NMOS tail mirror read 6 % low at ss_cold (tail drain 0.25 V against 0.40 V on the diode) and 7 % high at ss_hot (0.36 V against 0.22 V). With bleed sources carrying 3 of the 5 units of each branch, a tail error reaches the load current 2.5 times over. Lengthening the mirror to l = 4 um left the ss_hot error near 5 % and slowed wake-up to 0.53 us. The bleed gate is now set from a replica of one tail unit whose drain sits at the tail's own voltage, so the tail error cancels in the load current, and the load drop is 0.331 to 0.337 V at every corner and crossing run.
+The first cut of the loop mirrored the tail and the bleed sources straight from IREF. Its load drop ran from 0.27 V at ss_cold to 0.35 V at ss_hot, because the NMOS tail mirror read 6 % low at ss_cold (tail drain 0.25 V against 0.40 V on the diode) and 7 % high at ss_hot (0.36 V against 0.22 V). With bleed sources carrying 3 of the 5 units of each branch, a tail error reaches the load current 2.5 times over. Lengthening the mirror to l = 4 um left the ss_hot error near 5 % and slowed wake-up to 0.53 us. The bleed gate is now set from a replica of one tail unit whose drain sits at the tail's own voltage, so the tail error cancels in the load current, and the load drop is 0.349 to 0.362 V at every corner and crossing run.

@@ -10,14 +10,15 @@ At 125 C the lv NMOS pair in weak inversion has a gm/Id near 18 to 20 per volt a
 
 ## Fix
 
-PMOS bleed sources carry 4 of the 6 IREF of each branch, so the load resistance is three times that of a plain load at the same drop, and the pair was widened to 72 um (four fingers). The attempts are listed below. Each was run with `signoff sim signoff/almsar.toml comparator` at the named corners.
+PMOS bleed sources carry 4.5 of the 6 IREF of each branch, so the load resistance is four times that of a plain load at the same drop. The attempts are listed below. Each was run with `signoff sim signoff/almsar.toml comparator` at the named corners.
 
 | Attempt | Pair | Bleed share | Load drop | Gain |
 |---|---|---|---|---|
 | plain loads, ideal 10 uA bias | 20 um / 0.5 um | none | 0.5 V | 4.95 (ss_hot) to 7.96 (ss_cold) |
 | bleed from IREF, plain NMOS mirror | 64 um / 0.5 um | 3 of 5 | 0.31 to 0.35 V | 7.44 (ff, 125 C, 1.08 V), 7.76 and 7.78 (ss_hot, two mirror sizes) |
-| bleed from a tail replica | 72 um / 0.5 um | 4 of 6 | 0.33 V | 8.45 (ff, 125 C, 1.08 V), 8.65 (ss_hot), 9.79 (ff_hot), 12.0 (tt), 13.9 (ss_cold) |
+| bleed from a tail replica, neutralisation | 72 um / 0.5 um | 4 of 6 | 0.33 V | 8.45 (ff, 125 C, 1.08 V), 8.65 (ss_hot), 12.0 (tt) |
+| bleed from a tail replica | 24 um / 0.5 um | 4.5 of 6 | 0.35 to 0.36 V | 8.59 (ff, 125 C, 1.08 V), 8.72 (ss_hot), 9.68 (ff_hot), 11.67 (tt), 13.31 (ss_cold) |
 
-The last design meets the row at the four corners and at the crossings of the comparator description (section 4). Cross-coupled positive feedback on the outputs was not used. It multiplies the gain by 1/(1 - k), where k follows gm/Id over the corners, so it would widen the spread of both the gain and the output pole.
+The third design met every comparator row but its plate load moved the test-offset step out of its rows (see the failure note on the plate load). The last design meets the gain row at the four corners and at the crossings of the comparator description (section 4), and keeps the test-offset rows. Cross-coupled positive feedback on the outputs was not used. It multiplies the gain by 1/(1 - k), where k follows gm/Id over the corners, so it would widen the spread of both the gain and the output pole.
 
-The wider pair and its Miller capacitance load the floating plates, and the coupling from a CDAC step to the pins fell from 0.87 to 0.58 to 0.69. Two 19 fF neutralisation capacitors, each from an input to the output on its own side, bring it back to 0.69 to 0.79. The noise in converter LSB is then at most 0.152 (ff, 125 C, 1.08 V), because the higher gain lowers the latch part.
+The higher bleed share adds the noise of the bleed sources, and noise_lsb is 0.149 at ff, 125 C, 1.08 V against 0.17.
