@@ -63,8 +63,8 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 |---|---|---|---|---|---|---|
 | conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.651 |
 | wake | wake.first_code_us (us) | at most 2 | 1.470 | 1.470 | 1.470 | 1.470 |
-| standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.48 (missed) |
-| active_current | convert.active_ua (uA) | at most 200 at tt | 133.7 | 73.5 | 118.7 | 181.9 |
+| standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.59 (missed) |
+| active_current | convert.active_ua (uA) | at most 200 at tt | 131.3 | 73.5 | 118.7 | 181.9 |
 | offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.186 | | | |
 | bias_startup | bias.powerup_us (us) | at most 1 | 0.040 | 0.043 | 0.069 | 0.041 |
 | bias_loop | bias.loop_gain | at most 0.8 | 0.528 | 0.537 | 0.545 | 0.538 |
@@ -81,12 +81,12 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 | comparator_gain | comparator.gain | at least 8 | 11.67 | 13.31 | 8.72 | 9.68 |
 | comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.72 | 1.45 | 1.27 | 0.49 |
 | comparator_loop_margin | comparator.loop_margin_deg (deg) | at least 45 | 58.7 | 58.3 | 66.9 | 60.6 |
-| comparator_offset | comparator_offset.abs_offset_lsb (LSB), worst of 20 seeds | at most 25 at tt | 6.16 | | | |
+| comparator_offset | comparator_offset.abs_offset_lsb (LSB), worst of 20 seeds | at most 25 at tt | 4.11 | | | |
 | offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 15.56, 15.75 | | | |
 | offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
 | offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
 
-All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN, except the comparator rows, which come from `signoff sim` runs of the comparator and comparator_offset benches on the present preamplifier (doc/comparator.md, sections 4 and 6), the offset rows, from one `signoff sim signoff/almsar.toml offset --corner tt` on it, and the tt column of conversion and active_current, from one `signoff sim signoff/almsar.toml convert --corner tt` on it. The other corners of conversion and active_current, and the wake rows, were simulated with the previous preamplifier. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
+All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN, except the comparator rows, which come from `signoff sim` runs of the comparator and comparator_offset benches on the present preamplifier (doc/comparator.md, sections 4 and 6), the offset rows, from one `signoff sim signoff/almsar.toml offset --corner tt` on it, and the tt column of conversion and active_current, from one `signoff sim signoff/almsar.toml convert --corner tt` on it. The ff_hot figure of standby_current also comes from the present preamplifier (`signoff sim signoff/almsar.toml standby --corner ff_hot`), and wake at ss_cold on it gave 1.470 us and wake_vcm 0.27 mV. The other corners of conversion, active_current and standby_current, and the wake rows, were simulated with the previous preamplifier. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
 
 One convert run at tt (14 frames, 14.85 us) took 10.0 CPU-minutes on one ngspice thread, the offset run 11.6, a wake run 2.8 and a standby run 2.5. The whole CI took 16.5 minutes of wall time on 8 cores.
 

@@ -10,7 +10,7 @@ Every current of the preamplifier is a multiple of one reference current IREF. A
 
 Each output carries a PMOS bleed source of 4.5 IREF, so only 1.5 IREF of the 6 IREF branch current flows through the load unit. The load can then be four times the resistance of a plain load at the same drop, which raises the gain at 125 C, where the pair's gm/Id falls to about 15 per volt and its gm/gds to 15 to 18. The bleed gate PB is set from a replica of one tail unit, whose drain sits at the tail's own voltage behind a pair device of the same current density (XMRP). The PMOS diode XMBD carries the replica current less a quarter of IREF from XMRS, and the bleed sources mirror it six times over. The load current is therefore 1.5 IREF even where the tail mirror is off by several percent. A plain NMOS mirror gave load drops from 0.27 V at ss_cold to 0.35 V at ss_hot (see the failure note on the preamplifier bias).
 
-The load drop is 0.35 to 0.36 V at every corner and crossing in section 4, against a nominal 0.30 V (XMRS, the narrowest PMOS, carries a little less than a quarter of IREF). The pair then keeps at least 0.35 V of drain-source voltage at ff, 1.08 V and 125 C, and the tail at least 0.21 V at ss_cold.
+The load drop is 0.35 to 0.36 V at every corner and crossing in section 4, a ratio error of 17 % against the nominal 0.30 V that stays the same at every corner. The pair then keeps at least 0.35 V of drain-source voltage at ff, 1.08 V and 125 C, and the tail at least 0.21 V at ss_cold.
 
 ### 1.2 Signal path
 
@@ -65,7 +65,7 @@ The latch has the following ports.
 
 EN low opens the OTA tail, parks PG and PB at VDDA, pulls the tail gate to VSSA, turns off the PMOS header above the loads and clamps OUTP and OUTN to VSSA. No DC path is left, and the latch input pair is off with its gates at VSSA. The remaining current is leakage, at most 0.30 uA for both blocks at ff_hot.
 
-In the macro EN and the bias cell's EN rise together. The OTA slews PG down once NBIAS and VCM are up, and the tail mirror follows. The preamplifier supply is within 2 % of its final value 0.19 to 0.48 us after EN rises (wake_ns in section 4), against about 0.8 us from PD falling to the first decision in the macro.
+In the macro EN and the bias cell's EN rise together. The OTA slews PG down once NBIAS and VCM are up, and the tail mirror follows. The preamplifier supply is within 2 % of its final value 0.19 to 0.49 us after EN rises (wake_ns in section 4), against about 0.8 us from PD falling to the first decision in the macro.
 
 ## 4. Performance
 
@@ -73,36 +73,37 @@ The figures below come from `signoff sim signoff/almsar.toml comparator --corner
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ss, -40 C, 1.32 V | ff, 125 C, 1.08 V | ff, -40 C, 1.32 V | ff, -40 C, 1.08 V |
 |---|---|---|---|---|---|---|---|---|---|
-| pole_mhz (row) | 45 to 110 | 73.5 | 64.3 | 66.0 | 82.9 | 57.4 | 92.6 | 83.2 | 93.5 |
+| pole_mhz (row) | 45 to 110 | 73.5 | 64.3 | 66.0 | 83.0 | 57.4 | 92.6 | 83.2 | 93.5 |
 | noise_lsb (row) | at most 0.17 | 0.101 | 0.077 | 0.139 | 0.142 | 0.071 | 0.149 | 0.078 | 0.084 |
 | preamp_noise_lsb |  | 0.096 | 0.074 | 0.130 | 0.131 | 0.068 | 0.139 | 0.074 | 0.080 |
 | latch_noise_lsb |  | 0.032 | 0.021 | 0.048 | 0.053 | 0.020 | 0.055 | 0.023 | 0.025 |
 | gain (row) | at least 8 | 11.67 | 13.31 | 8.72 | 9.68 | 15.35 | 8.59 | 14.86 | 12.90 |
 | decision_ns (row) | at most 5 | 0.72 | 1.45 | 1.27 | 0.49 | 0.68 | 0.73 | 0.45 | 0.78 |
-| loop_margin_deg (row) | at least 45 | 58.7 | 58.3 | 66.9 | 60.6 | 55.5 | 62.5 | 50.3 | 52.8 |
+| loop_margin_deg (row) | at least 45 | 58.6 | 58.2 | 66.8 | 60.6 | 55.5 | 62.5 | 50.2 | 52.7 |
 | loop_dc |  | 183 | 211 | 122 | 142 | 270 | 114 | 249 | 195 |
 | loop_fc_mhz |  | 12.6 | 12.1 | 7.9 | 12.1 | 13.5 | 11.2 | 18.4 | 16.9 |
-| load_drop_v |  | 0.355 | 0.361 | 0.352 | 0.349 | 0.356 | 0.350 | 0.358 | 0.362 |
-| pair_vds_v |  | 0.546 | 0.494 | 0.409 | 0.579 | 0.735 | 0.354 | 0.663 | 0.426 |
-| tail_op_ua | 40 to 80 | 59.4 | 48.2 | 54.3 | 72.3 | 48.3 | 72.0 | 67.0 | 66.8 |
+| load_drop_v |  | 0.355 | 0.361 | 0.352 | 0.350 | 0.356 | 0.350 | 0.358 | 0.362 |
+| pair_vds_v |  | 0.546 | 0.494 | 0.409 | 0.579 | 0.735 | 0.353 | 0.663 | 0.426 |
+| tail_op_ua | 40 to 80 | 59.4 | 48.2 | 54.3 | 72.3 | 48.3 | 72.1 | 67.0 | 66.8 |
 | tail_vds_v | at least 0.1 at ss_cold | 0.290 | 0.215 | 0.307 | 0.384 | 0.222 | 0.368 | 0.292 | 0.283 |
-| preamp_ua |  | 77.0 | 63.0 | 70.4 | 93.6 | 63.4 | 93.0 | 86.6 | 86.1 |
+| preamp_ua |  | 77.0 | 63.0 | 70.4 | 93.7 | 63.4 | 93.0 | 86.6 | 86.1 |
 | wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| recovery_ns | 20 | 11.2 | 12.5 | 12.9 | 10.2 | 13.8 | 9.2 | 9.6 | 8.7 |
-| wake_ns |  | 292 | 484 | 364 | 190 | 418 | 213 | 226 | 260 |
+| recovery_ns | 20 | 11.2 | 12.6 | 12.9 | 10.2 | 13.8 | 9.2 | 9.6 | 8.7 |
+| wake_ns |  | 291 | 485 | 364 | 190 | 418 | 213 | 226 | 259 |
 | latch_ua | about 3 | 1.43 | 1.30 | 1.34 | 1.69 | 1.62 | 1.35 | 1.54 | 1.23 |
-| powerdown_na |  | 6 | 5 | 25 | 303 | 5 | 274 | 6 | 6 |
-| coupling |  | 0.817 | 0.803 | 0.847 | 0.833 | 0.793 | 0.838 | 0.785 | 0.794 |
+| powerdown_na |  | 6 | 5 | 24 | 303 | 5 | 274 | 6 | 6 |
+| coupling |  | 0.817 | 0.803 | 0.847 | 0.833 | 0.793 | 0.837 | 0.785 | 0.794 |
 | kickback_lsb |  | 0.054 | 0.040 | 0.035 | 0.084 | 0.048 | 0.063 | 0.085 | 0.066 |
+| rppd_noise_ratio |  | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | noise in converter LSB | | 0.118 | 0.091 | 0.156 | 0.162 | 0.086 | 0.170 | 0.094 | 0.100 |
 
-In the macro, `signoff sim signoff/almsar.toml convert --corner tt` gave residual_lsb = 0.475 (row conversion_tt, at most 2) and active_ua = 133.7 (row active_current, at most 200), against 0.475 and 112.3 uA with the previous preamplifier. The run took 8.7 CPU-minutes, and 12.7 in an earlier run of the same deck on a busier machine. `signoff sim signoff/almsar.toml wake --corner ss_cold`, the corner with the slowest preamplifier wake-up, gave the right first code (428) at first_code_us = 1.470.
+In the macro, `signoff sim signoff/almsar.toml convert --corner tt` gave residual_lsb = 0.475 (row conversion_tt, at most 2) and active_ua = 131.3 (row active_current, at most 200), against 0.475 and 112.3 uA with the previous preamplifier, in 10.9 CPU-minutes. `signoff sim signoff/almsar.toml wake --corner ss_cold`, the corner with the slowest preamplifier wake-up, gave the right first code (428) at first_code_us = 1.470 in 2.7 CPU-minutes, and `signoff sim signoff/almsar.toml offset --corner tt` gave the test-offset rows in section 6.
 
-Every comparator row holds at the four corners and at the four crossings. The lowest gain is 8.59 at ff, 125 C and 1.08 V, where the pair has the least drain-source voltage, and the highest noise 0.149 LSB at the same crossing. The lowest phase margin is 50.3 degrees at ff, -40 C and 1.32 V, where the OTA and XMREF have the most gm. One comparator run took 32 to 34 CPU-seconds (`/usr/bin/time -f %U` around `signoff sim`).
+Every comparator row holds at the four corners and at the four crossings. The lowest gain is 8.59 at ff, 125 C and 1.08 V, where the pair has the least drain-source voltage, and the highest noise 0.149 LSB at the same crossing. The lowest phase margin is 50.2 degrees at ff, -40 C and 1.32 V, where the OTA and XMREF have the most gm. One comparator run took 37 to 44 CPU-seconds (`/usr/bin/time -f %U` around `signoff sim`).
 
 ## 5. Testbench
 
-The comparator bench (benches/comparator.sp) instantiates the bias cell, which feeds NBIAS and VCM through the wire loads of the analog core (40 fF and 30 fF). EN drives the bias cell and the preamplifier together, as in the macro. Each top plate is driven through its 0.9 pF array from a 200 Ohm source and held at VCM only by a noiseless 1 GOhm, so the plates float as in conversion. The drive is divided by the measured coupling from the drive to the pin difference (INP minus INN), so the pins see the listed fractions of an LSB (input_lsb reads 0.252 for 0.25). CLKC and the logic inputs come from dac_bridges with 100 ps edges, and Q drives 10 fF of wire.
+The comparator bench (benches/comparator.sp) instantiates the bias cell, which feeds NBIAS and VCM through the wire loads of the analog core (40 fF and 30 fF). EN drives the bias cell and the preamplifier together, as in the macro. Each top plate is driven through its 0.9 pF array from a 200 Ohm source and held at VCM only by a noiseless 1 GOhm, so the plates float as in conversion. The drive is divided by the measured coupling from the drive to the pin difference (INP minus INN), so the pins see the listed fractions of an LSB (input_lsb reads 0.252 for 0.25). CLKC and the logic inputs come from dac_bridges with 100 ps edges, and Q drives 10 fF of wire. Starting guesses (.nodeset) for the nodes of the reference loop let the operating point converge at ss_cold, where ngspice otherwise falls back to its transient ramp.
 
 The transient steps the input from -30 mV to +1 LSB at the falling CLKC edge and then alternates -0.25 and +0.25 LSB, so Q falls and rises once each at 0.25 LSB. One LSB is taken as 0.93 mV at the pins. EN falls at 420 ns for the power-down check and rises again at 600 ns with a 300 ns PRE pulse, as after power-down in the macro. The figures are defined as follows.
 
@@ -110,7 +111,7 @@ The transient steps the input from -30 mV to +1 LSB at the falling CLKC edge and
 - recovery_ns is the time from the step at the start of the low half cycle until the differential output stays above 90 % of its final value, read 93 ns later.
 - gain is the differential gain at 1 kHz, pin to pin, and pole_mhz its -3 dB frequency with the latch as load.
 - load_drop_v, pair_vds_v and tail_op_ua are read at the operating point, the last from the drain current of XMTAIL. preamp_ua and tail_vds_v are read in the low half cycle before the +0.25 LSB decision.
-- loop_dc, loop_fc_mhz and loop_margin_deg describe the reference loop. Two AC current injections, at PG and at REF, give T = Zgr Zrg / (Zgg Zrr), and the loop gain is -T. The margin is 180 degrees plus the phase of -T where its magnitude falls through 1. At tt a scratch copy with the loop broken at the gate of XMREF (a 1 GH inductor for DC, an AC source through 1 F, a dummy XMREF keeping the load on PG) gave 182.7, 12.6 MHz and 58.2 degrees against 182.7, 12.6 MHz and 59.1 degrees.
+- loop_dc, loop_fc_mhz and loop_margin_deg describe the reference loop. Two AC current injections, at PG and at REF, give T = Zgr Zrg / (Zgg Zrr), and the loop gain is -T. The margin is 180 degrees plus the phase of -T where its magnitude falls through 1. At tt a scratch copy with the loop broken at the gate of XMREF (a 1 GH inductor for DC, an AC source through 1 F, a dummy XMREF keeping the load on PG) gave 182.8, 12.7 MHz and 57.8 degrees against 182.8, 12.6 MHz and 58.6 degrees from the injections.
 - wake_ns runs from EN rising to the last instant at which the preamplifier supply is outside 2 % of its value 0.9 to 1 us later.
 - latch_ua is the charge of two decisions scaled to ten decisions a microsecond.
 - kickback_lsb is the largest change of the pin difference during an evaluation.
@@ -126,17 +127,17 @@ The kit's mismatch models carry the variation. signoff selects the mos_tt_mismat
 
 The row comparator_offset holds the worst |offset_lsb| of 20 seeds at tt to 25 LSB. The lowest level (0.0442 VREFH, code 45.3) must stay 20 codes above 0, and the highest level with the test offset on (0.9186 VREFH plus 16, code 956.6) 20 codes below 1023, so the offset may be at most min(45.3 - 20, 1003 - 956.6) = 25 LSB.
 
-The results below come from `signoff sim -j 1 signoff/almsar.toml comparator_offset`, which ran the 20 seeds of the row at tt in 154 CPU-seconds, about 8 s a seed.
+The results below come from `signoff sim -j 1 signoff/almsar.toml comparator_offset`, which ran the 20 seeds of the row at tt in 220 CPU-seconds, about 11 s a seed.
 
 | Figure | Value |
 |---|---|
-| offset_lsb, mean of 20 seeds | 0.49 LSB |
-| offset_lsb, standard deviation | 2.51 LSB |
-| offset_mv at the pins, range | -4.93 to 3.22 mV |
-| abs_offset_lsb, worst of 20 (row, at most 25) | 6.16 LSB (seed 5) |
-| coupling | 0.813 to 0.822 |
+| offset_lsb, mean of 20 seeds | 0.22 LSB |
+| offset_lsb, standard deviation | 2.00 LSB |
+| offset_mv at the pins, range | -3.10 to 3.28 mV |
+| abs_offset_lsb, worst of 20 (row, at most 25) | 4.11 LSB (seed 20) |
+| coupling | 0.814 to 0.821 |
 
-Two planted faults guard the new rows, each a patch under tests/faults/. With XMINN at a third of its width (preamp_pair_third_width) abs_offset_lsb reads FAULT_OFFSET, and with XCPG left out (preamp_loop_no_compensation) loop_margin_deg reads FAULT_LOOP at tt. Both runs were made with `signoff sim` on a patched copy of the project.
+Two planted faults guard the new rows, each a patch under tests/faults/. With XMINN at a third of its width (preamp_pair_third_width) abs_offset_lsb reads 36.7 and 36.9 LSB on two seeds, and with XCPG left out (preamp_loop_no_compensation) loop_margin_deg reads 9.7 degrees at tt. Both runs were made with `signoff sim` on a patched copy of the project.
 
 ## 7. Limitations
 
