@@ -39,7 +39,7 @@ XMOMOFF OTAM  ENI   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * ----------------------------------------------------------------------------
 XMFEED  TAILG PG    VDDA  VDDA  sg13_lv_pmos w=6u   l=1.5u  as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; PMOS unit
 XMTD    TAILG TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; NMOS unit
-XMTAIL  TAIL  TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u   m=12  ; 12 IREF, saturated at 0.25 V (ss_cold)
+XMTAIL  TAIL  TAILG VSSA  VSSA  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u   m=12  ; 12 IREF, 0.21 V of drain headroom at ss_cold
 XMTOFF  TAILG ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; holds tail off in power-down
 XMTLOFF TAIL  ENB   VSSA  VSSA  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; holds the pair sources in power-down
 
