@@ -97,7 +97,18 @@ The figures below come from `signoff sim signoff/almsar.toml comparator --corner
 | rppd_noise_ratio |  | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
 | noise in converter LSB | | 0.118 | 0.091 | 0.156 | 0.162 | 0.086 | 0.170 | 0.094 | 0.100 |
 
-In the macro, `signoff sim signoff/almsar.toml convert --corner tt` gave residual_lsb = 0.475 (row conversion_tt, at most 2) and active_ua = 131.3 (row active_current, at most 200), against 0.475 and 112.3 uA with the previous preamplifier, in 10.9 CPU-minutes. `signoff sim signoff/almsar.toml wake --corner ss_cold`, the corner with the slowest preamplifier wake-up, gave the right first code (428) at first_code_us = 1.470 in 2.7 CPU-minutes, and `signoff sim signoff/almsar.toml offset --corner tt` gave test-offset steps of 15.56 to 15.75 LSB (spread 0.186 LSB) and a code shift of 16 at every level in 14.5 CPU-minutes.
+The macro benches were run with `signoff sim` on the present preamplifier at the corners below. The convert runs took 10.9 (tt), 17.2 (ss_cold) and 14.8 (ff_hot) CPU-minutes, a wake run about 2.7 and the offset run 14.5.
+
+| Bench | Corner | Figures |
+|---|---|---|
+| convert | tt | residual_lsb 0.475 (row at most 2), active_ua 131.3 (row at most 200), bridge_min_v -0.026 |
+| convert | ss_cold | residual_lsb 0.436, active_ua 103.2, bridge_min_v -0.021 |
+| convert | ff_hot | residual_lsb 0.589, active_ua 173.4, bridge_min_v -0.043 |
+| wake | ss_cold, ss_hot, ff_hot | first code 428 at 1.470 us at each, vcm_error_mv 0.27, 0.31, 0.07 |
+| offset | tt | steps 15.56 to 15.75 LSB (spread 0.186), code shift 16 at every level, no DOFS error |
+| standby | ff_hot | supply_ua 7.59 (7.48 with the previous preamplifier, row pending) |
+
+With the previous preamplifier the same convert runs gave residual_lsb 0.475, 0.436 and 0.651 and active_ua 112.3, 73.5 and 181.9.
 
 Every comparator row holds at the four corners and at the four crossings. The lowest gain is 8.59 at ff, 125 C and 1.08 V, where the pair has the least drain-source voltage, and the highest noise 0.149 LSB at the same crossing. The lowest phase margin is 50.2 degrees at ff, -40 C and 1.32 V, where the OTA and XMREF have the most gm. One comparator run took 37 to 44 CPU-seconds (`/usr/bin/time -f %U` around `signoff sim`).
 
