@@ -29,7 +29,7 @@ The files are listed below. Each analog block is one subcircuit in its own file.
 | spice/sampler.spice | bootstrapped gate driver with cascoded pull-down (two instances) |
 | spice/cdac_drive.spice | element drivers, input switches, VCM and VREFL switches, sampler delay |
 | spice/cdac_array.spice | main and replica arrays of 64 units of 25.6 fF, bridge 25.81 fF, dummies |
-| spice/preamp.spice | resistively loaded NMOS pair with explicit output load capacitors |
+| spice/preamp.spice | resistively loaded NMOS pair with PMOS bleed sources, currents set by VCM over rppd load units |
 | spice/latch.spice | StrongARM latch with SR output latch |
 | spice/almsar_core.spice, spice/almsar.spice | analog core, and the macro with the sequencer |
 | rtl/almsar_seq.sv | sequencer |
@@ -61,30 +61,32 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.651 |
+| conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.589 |
 | wake | wake.first_code_us (us) | at most 2 | 1.470 | 1.470 | 1.470 | 1.470 |
-| standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.48 (missed) |
-| active_current | convert.active_ua (uA) | at most 200 at tt | 112.3 | 73.5 | 118.7 | 181.9 |
-| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.035 | | | |
+| standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.59 (missed) |
+| active_current | convert.active_ua (uA) | at most 200 at tt | 131.3 | 103.2 | 118.7 | 173.4 |
+| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.186 | | | |
 | bias_startup | bias.powerup_us (us) | at most 1 | 0.040 | 0.043 | 0.069 | 0.041 |
 | bias_loop | bias.loop_gain | at most 0.8 | 0.528 | 0.537 | 0.545 | 0.538 |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
 | dnl, sndr, inl_corrected, model_agreement, logic_bench, flow rows | | | not built | | | |
 | bridge_min | convert.bridge_min_v (V) | at least -0.05 | -0.026 | -0.021 | -0.022 | -0.043 |
-| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.14 | 0.25 | 0.26 | 0.07 |
+| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.14 | 0.27 | 0.31 | 0.07 |
 | bias_vcm | bias.vcm_error_mv (mV) | at most 10 | 0.001 | 0.001 | 0.001 | 0.001 |
 | sampler_stress | sampler.stress_v (V) | at most 1.65 | 1.423 | 1.445 | 1.376 | 1.500 |
 | sampler_drive | sampler.boost_vdda | at least 0.85 | 0.906 | 0.910 | 0.910 | 0.891 |
 | sampler_turn_on | sampler.ton_ns (ns) | at most 5 | 0.63 | 1.02 | 1.02 | 0.44 |
-| comparator_pole | comparator.pole_mhz (MHz) | 45 to 110 | 65.9 | 58.1 | 62.0 | 74.9 |
-| comparator_noise | comparator.noise_lsb (LSB, estimate from .noise) | at most 0.17 | 0.095 | 0.065 | 0.123 | 0.148 |
-| comparator_gain | comparator.gain | at least 8 (missed) | 6.65 | 7.96 | 4.95 | 5.23 |
-| comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.93 | 4.28 | 2.82 | 0.55 |
-| offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 16.07, 16.10 | | | |
+| comparator_pole | comparator.pole_mhz (MHz) | 45 to 110 | 73.5 | 64.3 | 66.0 | 83.0 |
+| comparator_noise | comparator.noise_lsb (LSB, estimate from .noise) | at most 0.17 | 0.101 | 0.077 | 0.139 | 0.142 |
+| comparator_gain | comparator.gain | at least 8 | 11.67 | 13.31 | 8.72 | 9.68 |
+| comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.72 | 1.45 | 1.27 | 0.49 |
+| comparator_loop_margin | comparator.loop_margin_deg (deg) | at least 45 | 58.7 | 58.3 | 66.9 | 60.6 |
+| comparator_offset | comparator_offset.abs_offset_lsb (LSB), worst of 20 seeds | at most 25 at tt | 4.11 | | | |
+| offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 15.56, 15.75 | | | |
 | offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
 | offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
 
-All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
+All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN, except those that the present preamplifier changes. These come from `signoff sim` runs on it: the comparator rows (doc/comparator.md, sections 4 and 6), the offset rows at tt, conversion, active_current and bridge_min at tt, ss_cold and ff_hot, standby_current at ff_hot, and wake and wake_vcm at ss_cold, ss_hot and ff_hot (the same codes at 1.470 us, wake_vcm 0.27, 0.31 and 0.07 mV). The ss_hot column of conversion, active_current and bridge_min, the other standby corners and the tt column of wake were simulated with the previous preamplifier. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
 
 One convert run at tt (14 frames, 14.85 us) took 10.0 CPU-minutes on one ngspice thread, the offset run 11.6, a wake run 2.8 and a standby run 2.5. The whole CI took 16.5 minutes of wall time on 8 cores.
 
