@@ -41,5 +41,7 @@ CL9 dout9 0 5f
 CLV dvalid 0 5f
 CLO dofs 0 5f
 
-* Top plates and bridge nodes float in power-down and leak to VSSA
+* Top plates and bridge nodes float in power-down and leak to VSSA, and the
+* switched sequencer rail has leaked to VSSD
 .ic v(xdut.xcore.topm)=0 v(xdut.xcore.topr)=0 v(xdut.xcore.brgm)=0 v(xdut.xcore.brgr)=0
+.ic v(xdut.vdds)=0

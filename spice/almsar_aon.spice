@@ -1,0 +1,121 @@
+* ==========================================================================
+* almsar_aon.spice   always-on power-down control on VDDD
+* ==========================================================================
+
+.subckt almsar_aon VDDD VSSD PD VDDS HG EN AMP_EN PDI TRACK TOP CLKC PRE OFS UP0
++ UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17
++ UP18 UP19 UP20 UP21 UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31 UP32
++ UP33 UP34 UP35 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9
++ DVALID DOFS
+
+* --------------------------------------------------------------------------
+* Enables
+* --------------------------------------------------------------------------
+* PMOS of 0.3 um length, because they are off in power-down
+XMEP   EN     PD    VDDD  VDDD  sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; bias enable gates
+XMEN   EN     PD    VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMAP   AMP_EN PD    VDDD  VDDD  sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; preamplifier enable gates
+XMAN   AMP_EN PD    VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMIP   ENI    PD    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; local enable
+XMIN   ENI    PD    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* --------------------------------------------------------------------------
+* Header gate
+* --------------------------------------------------------------------------
+* The weak pull-down and the header's Miller capacitor set the rail slew.
+XMGP   HG     ENI   VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; header off within a few ns
+XMGN   HG     ENI   VSSD  VSSD  sg13_lv_nmos w=0.15u l=1u  as=0.05p  ad=0.05p  ps=0.98u pd=0.98u  ; soft turn-on current
+
+* --------------------------------------------------------------------------
+* Rail-ready detector
+* --------------------------------------------------------------------------
+* RB stays high while VDDS is more than about one PMOS threshold below VDDD.
+* READY then turns XMP2 off, so a droop of the running rail cannot clear it.
+XMP3   RB     ENI   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; clears in power-down
+XMP2   RP     READY VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMP1   RB     VDDS  RP    VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; senses the rail
+XMN1   RB     ENI   VSSD  VSSD  sg13_lv_nmos w=0.15u l=4u  as=0.05p  ad=0.05p  ps=0.98u pd=0.98u  ; about 1 uA, only while waking
+XMDR   VSSD   RB    VSSD  VSSD  sg13_lv_nmos w=4.8u l=4u  as=1.63p  ad=1.63p  ps=10.3u pd=10.3u  ; 0.24 pF, ready delay
+XMRP   READY  RB    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRN   READY  RB    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* --------------------------------------------------------------------------
+* Hold of the switched logic
+* --------------------------------------------------------------------------
+* PDI = NAND(ENI, READY) is the switched sequencer's power-down input and
+* the gate of every clamp.
+XMHP1  PDI    ENI   VDDD  VDDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; drives 53 clamp gates
+XMHP2  PDI    READY VDDD  VDDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMHN1  PDI    ENI   HN    VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMHN2  HN     READY VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* --------------------------------------------------------------------------
+* Clamps of the analog controls
+* --------------------------------------------------------------------------
+XMCTRACK  TRACK  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; beats a kit-cell pull-up below 0.6 V
+XMCTOP    TOP    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCCLKC   CLKC   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCPRE    PRE    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCOFS    OFS    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP0    UP0    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP1    UP1    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP2    UP2    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP3    UP3    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP4    UP4    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP5    UP5    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP6    UP6    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP7    UP7    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP8    UP8    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP9    UP9    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP10   UP10   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP11   UP11   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP12   UP12   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP13   UP13   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP14   UP14   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP15   UP15   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP16   UP16   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP17   UP17   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP18   UP18   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP19   UP19   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP20   UP20   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP21   UP21   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP22   UP22   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP23   UP23   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP24   UP24   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP25   UP25   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP26   UP26   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP27   UP27   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP28   UP28   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP29   UP29   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP30   UP30   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP31   UP31   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP32   UP32   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP33   UP33   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP34   UP34   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCUP35   UP35   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* --------------------------------------------------------------------------
+* Clamps of the output pins
+* --------------------------------------------------------------------------
+XMCDOUT0  DOUT0  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT1  DOUT1  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT2  DOUT2  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT3  DOUT3  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT4  DOUT4  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT5  DOUT5  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT6  DOUT6  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT7  DOUT7  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT8  DOUT8  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT9  DOUT9  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDVALID DVALID PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOFS   DOFS   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* --------------------------------------------------------------------------
+* Estimated wire loads
+* --------------------------------------------------------------------------
+XWPDI  PDI    VSSD  cparasitic c=40f
+XWEN   EN     VSSD  cparasitic c=20f
+XWAMP  AMP_EN VSSD  cparasitic c=20f
+XWVS   VDDS   VSSD  cparasitic c=5f
+
+.ends almsar_aon
