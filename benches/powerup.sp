@@ -92,8 +92,10 @@ Cdofs   dofs   0 5f
 * The transient starts from zero (uic), because the operating point of the
 * kit-cell netlist does not converge at ss_cold, and the rail starts at 0 V as
 * after a long power-down. An output counts as early when it passes a quarter
-* of VDDD before the hold is released. The rail counts as ready at 95 % of
-* VDDD.
+* of VDDD before the sequencer's reset is released. The rail counts as ready
+* at 95 % of VDDD. The droop of VDDD is taken while the header turns on, the
+* drop of the switched rail while the sequencer runs, and the running current
+* over the last eight cycles, after release and before the first conversion.
 .option method=gear reltol=1e-4
 .csparam half = {vdd/2}
 .csparam settled = {0.95*vdd}
@@ -134,9 +136,9 @@ foreach node track top clkc ofs up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10
 end
 
 let rail_drop = v(vddd) - v(xdut.vdds)
-meas tran vddd_min min v(vddd) from=$&t_pd to=0.99u
+meas tran vddd_min min v(vddd) from=$&t_pd to=$&t_release
 meas tran drop_max max rail_drop from=$&t_release to=0.99u
-meas tran i_running avg vddd#branch from=0.5u to=0.99u
+meas tran i_running avg vddd#branch from=0.49u to=0.99u
 
 let ready_to_release_ns = (t_hold - t_rail) * 1e9
 let rail_ready_ns = (t_rail - t_pd) * 1e9

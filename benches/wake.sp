@@ -8,9 +8,9 @@ Almsar wake testbench: first codes after power-down release
 .include $ROOT/spice/almsar.spice
 
 * PD falls just after the rising CLK edge at 332.5 ns, the worst phase for
-* the release synchroniser, so the first frame starts one cycle later than in
-* the other macro testbenches (at 957.5 ns) and frame k samples at 1.11375 us
-* + k us.
+* the release synchroniser. The hold of the switched sequencer ends before
+* the next rising edge, so the first frame starts at 957.5 ns and frame k
+* samples at 1.11375 us + k us.
 .param pd_fall = 332.7n
 .include $ROOT/benches/macro_fixture.spice
 
@@ -31,6 +31,7 @@ CPIN   vin 0 10p
 * Measures are control commands: a .meas line would make batch ngspice run
 * the transient once more, and Icarus cannot be started twice in one process.
 .option method=gear reltol=1e-4
+.csparam half = {vdd/2}
 .tran 0.5n 4.9u
 
 .control
@@ -38,10 +39,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 pd xdut.xcore.vcm
++ xdut.top
 run
-* VCM at the first and fourth sampling instants
-meas tran vcm_first find v(xdut.xcore.vcm) at=1.11375u
-meas tran vcm_final find v(xdut.xcore.vcm) at=4.11375u
+* VCM at the first and fourth sampling instants, the falling edges of TOP
+meas tran t_first when v(xdut.top)=$&half fall=1
+meas tran t_final when v(xdut.top)=$&half fall=4
+meas tran vcm_first find v(xdut.xcore.vcm) at=$&t_first
+meas tran vcm_final find v(xdut.xcore.vcm) at=$&t_final
 let vcm_error_mv = abs(vcm_first - vcm_final) * 1000
 echo "vcm_error_mv = $&vcm_error_mv"
 wrdata wake.dat v(pd) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

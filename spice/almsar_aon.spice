@@ -22,22 +22,37 @@ XMIN   ENI    PD    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 * --------------------------------------------------------------------------
 * Header gate
 * --------------------------------------------------------------------------
-* The weak pull-down and the header's Miller capacitor set the rail slew.
+* HG falls through a resistor, so the rail slews at about (HG / R) over the
+* header's Miller capacitor. A resistor holds the slew over temperature far
+* better than a long NMOS, which was twice as slow at ss_hot.
 XMGP   HG     ENI   VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; header off within a few ns
-XMGN   HG     ENI   VSSD  VSSD  sg13_lv_nmos w=0.15u l=1u  as=0.05p  ad=0.05p  ps=0.98u pd=0.98u  ; soft turn-on current
+XMGN   HGR    ENI   VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XRG    HG     HGR   VSSD  rppd  w=0.5u l=58u                                                    ; 30 kOhm, rail up in 22 to 41 ns
 
 * --------------------------------------------------------------------------
 * Rail-ready detector
 * --------------------------------------------------------------------------
 * RB stays high while VDDS is more than about one PMOS threshold below VDDD.
-* READY then turns XMP2 off, so a droop of the running rail cannot clear it.
+* RDY0 then turns XMP2 off, so a droop of the running rail cannot clear it.
 XMP3   RB     ENI   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; clears in power-down
-XMP2   RP     READY VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMP2   RP     RDY0  VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMP1   RB     VDDS  RP    VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; senses the rail
 XMN1   RB     ENI   VSSD  VSSD  sg13_lv_nmos w=0.15u l=4u  as=0.05p  ad=0.05p  ps=0.98u pd=0.98u  ; about 1 uA, only while waking
-XMDR   VSSD   RB    VSSD  VSSD  sg13_lv_nmos w=4.8u l=4u  as=1.63p  ad=1.63p  ps=10.3u pd=10.3u  ; 0.24 pF, ready delay
-XMRP   READY  RB    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMRN   READY  RB    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDR   VSSD   RB    VSSD  VSSD  sg13_lv_nmos w=2.4u l=2u  as=0.82p  ad=0.82p  ps=5.48u pd=5.48u  ; 60 fF against glitches
+XMRP   RDY0   RB    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRN   RDY0   RB    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* --------------------------------------------------------------------------
+* Ready delay
+* --------------------------------------------------------------------------
+* The detector fires below 95 % of VDDD. About 10 ns of RC delay lets the
+* rail settle before the hold ends.
+XRD    RDY0   RD    VSSD  rppd  w=0.5u l=156u                                                   ; 80 kOhm
+XCD    RD     VSSD  cap_cmim w=11.5u l=11.5u                                                     ; 0.2 pF
+XMSP   RDB    RD    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMSN   RDB    RD    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTP   READY  RDB   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMTN   READY  RDB   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * --------------------------------------------------------------------------
 * Hold of the switched logic

@@ -13,7 +13,7 @@
 * -----------------------------------------------------------------------------
 Ain_clk     [CLK]     [clk_d]     to_logic
 Ain_rst_n   [RST_N]   [rst_n_d]   to_logic
-Ain_pd      [PD]      [pd_d]      to_logic
+Ain_pd      [PD]      [pd_d]      to_logic_pd
 Ain_ofs_en  [OFS_EN]  [ofs_en_d]  to_logic
 Ain_cmp     [CMP]     [cmp_d]     to_logic
 
@@ -91,8 +91,11 @@ Aout_dofs   [dofs_d]    [DOFS]    to_analog
 * Models
 * -----------------------------------------------------------------------------
 * XSPICE defaults every bridge and cosimulation delay to 1 ns, so each one is
-* set here.
+* set here. PD reaches EN, AMP_EN and PRE without a clock, and with a 10 ps
+* bridge those outputs changed inside an analog step that ngspice then
+* rejected. Icarus cannot step back, so PD takes 1 ns.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_logic_pd adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=100p t_fall=100p
 .model sequencer_rtl d_cosim simulation="ivlng" delay=10p
