@@ -2,13 +2,14 @@
 * macro_fixture.spice   supplies, clock and loads of the macro testbenches
 * ============================================================================
 * Rising CLK edges at 20 ns + n 62.5 ns. PD falls at pd_fall, which a deck
-* sets 0.2 ns after a rising CLK edge. The hold of the switched sequencer ends
-* 37 to 58 ns after PD falls, before the next rising edge, so the release
-* synchroniser lets go at the second rising edge after PD. With pd_fall =
-* 270.2 ns it lets go at 395 ns and the first frame starts at 895 ns, so frame
-* k samples at 1.05125 us + k us and its DVALID rises at 1.770 us + k us. A
-* deck also adds OFS_EN (node ofs_en) and the input source behind 1 kOhm and
-* the 10 pF pin (node vin).
+* sets. The sequencer sees the end of the hold 42 to 63 ns after PD falls
+* (the hold and the 5 ns input bridge of the cosimulation view), and its
+* release synchroniser lets go at the second rising edge after that. With
+* pd_fall = 249 ns the hold ends between the edges at 270 ns and 332.5 ns at
+* every corner, the synchroniser lets go at 395 ns and the first frame starts
+* at 895 ns, so frame k samples at 1.05125 us + k us and its DVALID rises at
+* 1.770 us + k us. A deck also adds OFS_EN (node ofs_en) and the input source
+* behind 1 kOhm and the 10 pF pin (node vin).
 
 * ----------------------------------------------------------------------------
 * Supplies and references

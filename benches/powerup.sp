@@ -101,7 +101,7 @@ Cdofs   dofs   0 5f
 .csparam settled = {0.95*vdd}
 .csparam early = {0.25*vdd}
 .csparam supply = {vdd}
-.tran 0.5n 0.99u 0 2n uic
+.tran 0.5n 0.99u uic
 
 .control
 set num_threads=1

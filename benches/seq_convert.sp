@@ -98,7 +98,7 @@ Cdofs    dofs    0  5f
 * stepping end in NaN), so the run starts from zero node voltages and RST_N
 * clears every flip-flop. RST_N rises at 50 ns, the synchroniser lets go at
 * 145 ns and the first frame runs from 645 ns to 1645 ns.
-.tran 1n 1.65u 0 2n uic
+.tran 1n 1.65u uic
 
 .control
 set num_threads=1

@@ -91,11 +91,11 @@ Aout_dofs   [dofs_d]    [DOFS]    to_analog
 * Models
 * -----------------------------------------------------------------------------
 * XSPICE defaults every bridge and cosimulation delay to 1 ns, so each one is
-* set here. PD reaches EN, AMP_EN and PRE without a clock, and with a 10 ps
-* bridge those outputs changed inside an analog step that ngspice then
-* rejected. Icarus cannot step back, so PD takes 1 ns.
+* set here. PD reaches PRE without a clock. With a 10 ps or 1 ns bridge the
+* PRE edge fell inside an analog step that ngspice then rejected, and Icarus
+* cannot step back, so PD takes 5 ns, after the hold's own edges have settled.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model to_logic_pd adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model to_logic_pd adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5n fall_delay=5n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=100p t_fall=100p
 .model sequencer_rtl d_cosim simulation="ivlng" delay=10p

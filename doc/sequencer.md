@@ -47,35 +47,99 @@ Cycle k starts at rising edge k of the frame. The outputs change as follows.
 
 DOUT and DOFS sit behind a second clock gate whose enable is high in cycle 13 of a running frame, so they are clocked only at the rising edge of cycle 14 and need no enable multiplexers.
 
-## 4. Power-down and wake-up
+## 4. Reset, power-down and release
 
-PD and RST_N are combined into one enable (awake = rst_n & ~pd) that drives the main clock gate, sg13g2_lgcp_1. The same signal clears the two-stage release synchroniser asynchronously. Every other flip-flop, DOUT and DOFS included, is cleared by the synchroniser output, so PD high stops the frame at once and holds TRACK, TOP, UP, CLKC, OFS, PRE and DVALID low. EN and AMP_EN are the inverse of PD and PRE is awake with the precharge flag cleared, so all three follow PD without the clock.
+PD and RST_N are combined into one enable (awake = rst_n & ~pd) that drives the main clock gate, sg13g2_lgcp_1. The same signal clears the two-stage release synchroniser asynchronously. Every other flip-flop, DOUT and DOFS included, is cleared by the synchroniser output, so pd high stops the frame at once and holds TRACK, TOP, UP, CLKC, OFS, PRE and DVALID low. PRE is awake with the precharge flag cleared, so it follows pd without the clock. In the macro the pd input is the hold PDI of the always-on cell (section 5), and the sequencer's own en and amp_en outputs are left open.
 
-The synchroniser is clocked by the gated clock. In power-down the only clock pin that toggles is the CLK pin of the clock gate itself, and no flip-flop clock pin moves. When PD falls, the gate's latch passes the enable during the next low phase of CLK, and the synchroniser then releases on the second rising edge. An edge of PD close to a rising edge of CLK can leave the gate latch undecided and give a runt pulse on the gated clock. The runt can only reach the synchroniser, because every other flip-flop is still held in reset, and the second stage then resolves it in the usual way. The clock gate that loads DOUT is fed from the gated clock, so it is quiet in power-down too.
+The synchroniser is clocked by the gated clock. When pd falls, the gate's latch passes the enable during the next low phase of CLK, and the synchroniser then releases on the second rising edge. An edge of pd close to a rising edge of CLK can leave the gate latch undecided and give a runt pulse on the gated clock. The runt can only reach the synchroniser, because every other flip-flop is still held in reset, and the second stage then resolves it in the usual way. The clock gate that loads DOUT is fed from the gated clock.
 
-The wake-up steps are counted in rising edges of CLK after PD falls, as listed below.
+The wake-up steps are counted in rising edges of CLK after pd falls, as listed below.
 
-| Edge after PD falls | Event |
+| Edge after pd falls | Event |
 |---|---|
-| 0 (PD falls) | EN, AMP_EN and PRE high |
+| 0 (pd falls) | PRE high |
 | 2 | synchronised release, TRACK and TOP high at the following falling edge |
 | 6 | PRE low, four cycles after release |
 | 10 | cycle 0 of the first frame, eight cycles after release |
 | 24 | first DVALID |
 
-The first DVALID therefore comes 23 to 24 cycles (1.44 to 1.50 us) after PD falls. The counter restarts at 8 on release, so the top plates track from release until the first frame without a separate wake-up counter. A running flag, set at the first cycle 0, keeps DVALID low until a real conversion has been made. A reset through RST_N goes through the same steps when RST_N rises with PD low.
+The first DVALID therefore comes 23 to 24 cycles (1.44 to 1.50 us) after pd falls. The counter restarts at 8 on release, so the top plates track from release until the first frame without a separate wake-up counter. A running flag, set at the first cycle 0, keeps DVALID low until a real conversion has been made. A reset through RST_N goes through the same steps when RST_N rises with pd low.
 
-## 5. Views
+## 5. Power domains
+
+The sequencer runs on a switched rail (VDDS) behind a PMOS header in the analog top level, because its kit cells leak more in power-down than the budget allows (doc/failures/standby-leakage.md). A small hand-written cell on unswitched VDDD, almsar_aon (spice/almsar_aon.spice), takes PD, drives the enables and the header, and holds the switched logic in reset until its rail is up. The domains are listed below.
+
+| Domain | Supply | Contents |
+|---|---|---|
+| always-on | VDDD | almsar_aon: PD input, EN, AMP_EN, header gate, rail-ready detector, ready delay, hold PDI, 53 output clamps |
+| header | VDDD to VDDS | header (spice/header.spice): PMOS 100/0.3 um, 0.3 pF Miller capacitor, 1 pF MOS decoupling |
+| switched | VDDS | almsar_seq in kit cells, the CLK buffer and clock tree, the decap fill |
+| analog | VDDA | almsar_core |
+
+No flip-flop and no clock pin sits on VDDD. The switched sequencer is unchanged. Its pd input is driven by PDI, its own en and amp_en outputs are left open, and almsar_aon drives EN and AMP_EN directly from PD.
+
+### 5.1 Always-on cell
+
+The signals of almsar_aon are listed below.
+
+| Signal | Function |
+|---|---|
+| EN, AMP_EN | inverse of PD, to the bias cell and the preamplifier, without the clock |
+| HG | header gate, VDDD in power-down, pulled down through 30 kOhm when PD falls |
+| RB, RDY0 | rail-ready latch, set when VDDS is within about one PMOS threshold of VDDD, cleared by PD |
+| READY | RDY0 behind an RC delay of 80 kOhm and 0.2 pF |
+| PDI | NAND of PD low and READY, the pd input of almsar_seq and the gate of every clamp |
+| clamps | NMOS 0.3/0.13 um from each of TRACK, TOP, CLKC, PRE, OFS, UP[35:0], DOUT[9:0], DVALID and DOFS to VSSD, on while PDI is high |
+
+The header gate falls through a resistor onto the header's gate and Miller capacitance, so VDDS rises at about HG/R over 0.3 pF, some 50 mV/ns, whatever decoupling the flow adds. The detector's latch node RB is pulled high in power-down and pulled down by a 1 uA NMOS when PD falls, against a PMOS gated by VDDS. Once RDY0 rises it turns the sensing path off, so a droop of the running rail cannot clear READY. The RC delay covers the last part of the rail's rise, because the detector fires below 95 % of VDDD.
+
+While PDI is high the sequencer's flip-flops are cleared through pd as its rail comes up, and the clamps hold every output that leaves the switched domain low, so the analog receivers and the output pins see a defined low while the rail is off or rising. When PDI falls, the release synchroniser inside almsar_seq lets go at the second rising CLK edge, exactly as it did after PD before. PRE follows pd and rises with the end of the hold.
+
+### 5.2 Power-down
+
+PD high turns EN and AMP_EN off and raises PDI within a few nanoseconds, which clears the sequencer while its rail is still up. HG then turns the header off. The rail leaks down to a few tens of millivolts (28 mV at ff_hot in the standby bench), and the clamps hold the sequencer's outputs low.
+
+In power-down the CLK, RST_N and OFS_EN pins still reach input gates of the switched domain, and CMP from the latch reaches one input. With the rail near 0 V these gates cannot switch their outputs, so they draw no current from VDDD, and the charge of the CLK pin's own gate load comes from the clock driver outside the macro. Nothing on VDDD toggles. The standby current is the header's leakage at full drain voltage, the leakage of almsar_aon and the leakage of the analog core on VDDA.
+
+### 5.3 Wake-up
+
+The wake-up steps after PD falls are listed below, with the times of the power-up bench (`signoff sim signoff/almsar.toml powerup --corner C`, PD 0.1 ns after a rising CLK edge).
+
+| Step | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| EN, AMP_EN high | at once | at once | at once | at once |
+| VDDS at 95 % of VDDD (ns after PD) | RAIL_TT | RAIL_SC | RAIL_SH | RAIL_FH |
+| PDI low, hold released (ns after PD) | HOLD_TT | HOLD_SC | HOLD_SH | HOLD_FH |
+| synchroniser released (ns after PD) | REL_TT | REL_SC | REL_SH | REL_FH |
+
+From the release the steps are those of the RTL. TRACK and TOP rise at the next falling edge, PRE falls four cycles after release, the first frame starts eight cycles after release, and the first DVALID rises 22 cycles after release.
+
+The wake time is recounted as follows. The synchroniser releases at the second rising edge after PDI falls, and PDI falls a hold time h after PD. With PD just after a rising edge and h shorter than one cycle, as at every corner here, PDI falls before the next rising edge, which becomes the first synchroniser edge, so the first DVALID still comes 24 cycles (1.50 us) after PD, as without the header. The worst phase puts PD a time h before a rising edge, so that PDI falls just after it, and then the first DVALID comes h + 24 cycles after PD, at most HOLD_MAX ns + 1.50 us = WAKE_WORST us, which leaves WAKE_MARGIN us of the 2 us limit. A hold counted in clock cycles would have added a whole cycle for each cycle it held.
+
+Every macro testbench lets PD fall 0.2 ns after a rising CLK edge, so the hold ends between two fixed rising edges at every corner and the frame timing of benches/macro_fixture.spice holds at every corner. A change of the hold range beyond one cycle must be checked against that fixture.
+
+### 5.4 Notes for the flow
+
+The following points must hold when the sequencer goes through the OpenROAD flow.
+
+- The kit cells, the clock tree and the fill cells of almsar_seq sit on VDDS, which is a separate power net from VDDD. The header and almsar_aon are placed in the analog top level.
+- The rail load in the testbenches assumes about 120 sg13g2_decap_8 cells (4.8 pF at 40 fF each) and 1.5 pF of the sequencer's own cells (charge drawn by a supply ramp of the kit-cell netlist at tt). The rail's slew is set by the header's Miller capacitor, so a larger fill mainly adds inrush, but the power-up bench must be rerun on the routed netlist.
+- Nets that cross between the domains (PDI, CMP, CLK, RST_N, OFS_EN into the switched domain, and the 53 clamped outputs out of it) must carry no antenna diode. A diode to VDDS on a net that the powered side holds high would forward-bias while the rail is off and feed the rail. Antenna violations on these nets are fixed by layer changes.
+- The clamps assume that each output of the switched domain is driven by a kit cell of drive strength 1 or 2. A stronger driver needs a stronger clamp.
+
+## 6. Views
 
 The RTL is simulated in Icarus with rtl/sg13g2_cells.sv, which models the kit's clock gate and is left out of synthesis. Synthesis reads the cell from the kit's Liberty file.
 
-The cosimulation view, almsar_seq_rtl in spice/sequencer_cosim.spice, runs the compiled RTL in ngspice through d_cosim with Icarus. The shim takes the top-level ports in declaration order, inputs first, and carries at most 32 bits in one port, so it runs the wrapper almsar_seq_cosim, which has one scalar port for every pin of the subcircuit in the same order. Inputs pass through adc_bridges with the threshold at vdd/2, and outputs through dac_bridges with 100 ps edges. Every bridge and cosimulation delay is set explicitly, because XSPICE defaults them to 1 ns. The model gives the compiled file as $ROOT/build/rtl/almsar_seq.vvp, which the sign-off tool links into the run folder from an included file as well as from the deck.
+The cosimulation view, almsar_seq_rtl in spice/sequencer_cosim.spice, runs the compiled RTL in ngspice through d_cosim with Icarus. The shim takes the top-level ports in declaration order, inputs first, and carries at most 32 bits in one port, so it runs the wrapper almsar_seq_cosim, which has one scalar port for every pin of the subcircuit in the same order. Inputs pass through adc_bridges with the threshold at vdd/2, and outputs through dac_bridges with 100 ps edges. Every bridge and cosimulation delay is set explicitly, because XSPICE defaults them to 1 ns. The PD input takes 5 ns, because PRE follows it without the clock and a faster edge stopped the run (doc/failures/cosim-time-reversal.md). The model gives the compiled file as $ROOT/build/rtl/almsar_seq.vvp, which the sign-off tool links into the run folder from an included file as well as from the deck.
 
 A deck that contains this view must not use .meas lines together with a run command in its control block. Batch ngspice then runs the transient twice, and the second Icarus instance in the same process finds no ports (the log shows "mismatched XSPICE/co-simulator input counts: 5/0"). Measures go in the control block after run.
 
-The kit-cell view is written by `make synth` to build/synth/almsar_seq.spice. Yosys maps the RTL with the typical Liberty file, and synth/spice_netlist.py writes each instance with the pin order of the kit's own subcircuit and appends the kit subcircuits that are used.
+In the macro (spice/almsar.spice) the cosimulation view sits on the switched rail behind the transistor header and always-on cell, and a capacitor of 6.3 pF on VDDS stands for the kit-cell sequencer and the decap fill, so the wake, convert and offset benches see the rail ramp, the ready delay and the release of the hold as transistors. The bridges themselves still swing to the corner's VDDD.
 
-## 6. Synthesis results
+The kit-cell view is written by `make synth` to build/synth/almsar_seq.spice. Yosys maps the RTL with the typical Liberty file, and synth/spice_netlist.py writes each instance with the pin order of the kit's own subcircuit and appends the kit subcircuits that are used. benches/macro_cells.spice places it behind the header and the always-on cell (almsar_logic) and adds the analog core (almsar_cells), for the standby and power-up benches.
+
+## 7. Synthesis results
 
 `make synth` (Yosys with the typical Liberty file) gives the counts below.
 
@@ -103,7 +167,7 @@ The other cells by type are listed below.
 
 The build fails when the flip-flops exceed 36, the other cells exceed 150, or any latch other than a clock gate appears.
 
-## 7. Verification
+## 8. Verification
 
 The results below were obtained on this design.
 
@@ -116,10 +180,12 @@ The results below were obtained on this design.
 
 The standby current of the sequencer alone is above its budget of 2.8 uA (2.5 uA of leakage and 0.3 uA for the clock pins, Almsar architecture, section 5), and above the 4.5 uA at which that section moves the sequencer behind a PMOS header. With the clock stopped the same netlist draws 4.62 uA at ff_hot, so leakage dominates and the clock gate adds about 0.24 uA. If the header is added, the sequencer must see PD high until its supply is up, because the flip-flops power up in an unknown state and are cleared only by PD or RST_N.
 
-## 8. Simulation notes
+## 9. Simulation notes
 
 Icarus applies declaration initialisers without an event, so a testbench that holds RST_N low or PD high from time zero leaves every flip-flop unknown. The reset must be asserted by an edge after time zero. In the cosimulation the shim drives every input to 0 before the first time step, which is seen as an edge.
 
-The operating point of the kit-cell netlist fails at ss_cold, where gmin and source stepping end in NaN and the transient operating point does not finish in ten minutes. The standby deck therefore starts its transient with uic, and PD with a short RST_N pulse clears every flip-flop before the measure window. At ff_hot the result is the same with and without uic.
+The operating point of the kit-cell netlist fails at ss_cold, where gmin and source stepping end in NaN and the transient operating point does not finish in ten minutes. The kit-cell decks therefore start their transient with uic. The standby and power-up decks ramp the supplies over 10 ns with PD high, so that the header never conducts before PD falls, and the switched rail starts at 0 V as after a long power-down. In the standby deck the rail leaks up from there so slowly that the header's leakage at full drain voltage is measured, which bounds the current at the rail's balance from above.
+
+The power-up deck failed at tt with "Timestep too small" at VDDD when its maximum step was 2 ns, and runs with the default of 0.5 ns.
 
 In Icarus 13.0, $isunknown on the concatenation of all outputs returned 1 after a power-down although every bit was 0 or 1. The testbench therefore tests each output on its own.
