@@ -59,71 +59,71 @@ XMTN   READY  RDB   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p 
 * --------------------------------------------------------------------------
 * PDI = NAND(ENI, READY) is the switched sequencer's power-down input and
 * the gate of every clamp.
-XMHP1  PDI    ENI   VDDD  VDDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; drives 53 clamp gates
-XMHP2  PDI    READY VDDD  VDDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMHN1  PDI    ENI   HN    VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMHN2  HN     READY VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMHP1  PDI    ENI   VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; drives 53 clamp gates, 0.15 pF
+XMHP2  PDI    READY VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMHN1  PDI    ENI   HN    VSSD  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMHN2  HN     READY VSSD  VSSD  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * --------------------------------------------------------------------------
 * Clamps of the analog controls
 * --------------------------------------------------------------------------
-XMCTRACK  TRACK  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; beats a kit-cell pull-up below 0.6 V
-XMCTOP    TOP    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCCLKC   CLKC   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCPRE    PRE    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCOFS    OFS    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP0    UP0    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP1    UP1    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP2    UP2    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP3    UP3    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP4    UP4    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP5    UP5    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP6    UP6    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP7    UP7    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP8    UP8    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP9    UP9    PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP10   UP10   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP11   UP11   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP12   UP12   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP13   UP13   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP14   UP14   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP15   UP15   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP16   UP16   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP17   UP17   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP18   UP18   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP19   UP19   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP20   UP20   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP21   UP21   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP22   UP22   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP23   UP23   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP24   UP24   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP25   UP25   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP26   UP26   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP27   UP27   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP28   UP28   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP29   UP29   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP30   UP30   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP31   UP31   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP32   UP32   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP33   UP33   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP34   UP34   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCUP35   UP35   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCTRACK  TRACK  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; holds a kit-cell pull-up under 0.1 VDDD at ss_cold
+XMCTOP    TOP    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCCLKC   CLKC   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCPRE    PRE    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCOFS    OFS    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP0    UP0    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP1    UP1    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP2    UP2    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP3    UP3    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP4    UP4    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP5    UP5    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP6    UP6    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP7    UP7    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP8    UP8    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP9    UP9    PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP10   UP10   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP11   UP11   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP12   UP12   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP13   UP13   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP14   UP14   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP15   UP15   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP16   UP16   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP17   UP17   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP18   UP18   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP19   UP19   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP20   UP20   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP21   UP21   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP22   UP22   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP23   UP23   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP24   UP24   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP25   UP25   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP26   UP26   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP27   UP27   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP28   UP28   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP29   UP29   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP30   UP30   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP31   UP31   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP32   UP32   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP33   UP33   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP34   UP34   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCUP35   UP35   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * --------------------------------------------------------------------------
 * Clamps of the output pins
 * --------------------------------------------------------------------------
-XMCDOUT0  DOUT0  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT1  DOUT1  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT2  DOUT2  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT3  DOUT3  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT4  DOUT4  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT5  DOUT5  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT6  DOUT6  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT7  DOUT7  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT8  DOUT8  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOUT9  DOUT9  PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDVALID DVALID PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCDOFS   DOFS   PDI   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCDOUT0  DOUT0  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT1  DOUT1  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT2  DOUT2  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT3  DOUT3  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT4  DOUT4  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT5  DOUT5  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT6  DOUT6  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT7  DOUT7  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT8  DOUT8  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOUT9  DOUT9  PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDVALID DVALID PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMCDOFS   DOFS   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * --------------------------------------------------------------------------
 * Estimated wire loads

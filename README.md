@@ -31,6 +31,8 @@ The files are listed below. Each analog block is one subcircuit in its own file.
 | spice/cdac_array.spice | main and replica arrays of 64 units of 25.6 fF, bridge 25.81 fF, dummies |
 | spice/preamp.spice | resistively loaded NMOS pair with explicit output load capacitors |
 | spice/latch.spice | StrongARM latch with SR output latch |
+| spice/almsar_aon.spice | always-on control on VDDD: enables, header gate, rail-ready detector, hold and output clamps |
+| spice/header.spice | PMOS header of the sequencer's switched rail, with soft-start capacitor and decoupling |
 | spice/almsar_core.spice, spice/almsar.spice | analog core, and the macro with the sequencer |
 | rtl/almsar_seq.sv | sequencer |
 | spice/sequencer_cosim.spice | sequencer RTL in d_cosim with logic bridges |

@@ -89,7 +89,7 @@ The signals of almsar_aon are listed below.
 | RB, RDY0 | rail-ready latch, set when VDDS is within about one PMOS threshold of VDDD, cleared by PD |
 | READY | RDY0 behind an RC delay of 80 kOhm and 0.2 pF |
 | PDI | NAND of PD low and READY, the pd input of almsar_seq and the gate of every clamp |
-| clamps | NMOS 0.3/0.13 um from each of TRACK, TOP, CLKC, PRE, OFS, UP[35:0], DOUT[9:0], DVALID and DOFS to VSSD, on while PDI is high |
+| clamps | NMOS 1/0.13 um from each of TRACK, TOP, CLKC, PRE, OFS, UP[35:0], DOUT[9:0], DVALID and DOFS to VSSD, on while PDI is high |
 
 The header gate falls through a resistor onto the header's gate and Miller capacitance, so VDDS rises at about HG/R over 0.3 pF, some 50 mV/ns, whatever decoupling the flow adds. The detector's latch node RB is pulled high in power-down and pulled down by a 1 uA NMOS when PD falls, against a PMOS gated by VDDS. Once RDY0 rises it turns the sensing path off, so a droop of the running rail cannot clear READY. The RC delay covers the last part of the rail's rise, because the detector fires below 95 % of VDDD.
 
