@@ -2,7 +2,7 @@
 * macro_fixture.spice   supplies, clock and loads of the macro testbenches
 * ============================================================================
 * Rising CLK edges at 20 ns + n 62.5 ns. PD falls at pd_fall, which a deck
-* sets. The sequencer sees the end of the hold 42 to 63 ns after PD falls
+* sets. The sequencer sees the end of the hold about 40 to 63 ns after PD falls
 * (the hold and the 5 ns input bridge of the cosimulation view), and its
 * release synchroniser lets go at the second rising edge after that. With
 * pd_fall = 249 ns the hold ends between the edges at 270 ns and 332.5 ns at

@@ -8,10 +8,10 @@ Almsar wake testbench: first codes after power-down release
 .include $ROOT/spice/almsar.spice
 
 * PD falls just after the rising CLK edge at 332.5 ns, the worst phase for
-* the release synchroniser. The sequencer sees the end of the hold 42 to
-* 63 ns later, so the first frame starts at 957.5 ns, or one cycle later
-* where it passes the edge at 395 ns. VCM is therefore taken at the falling
-* edges of TOP.
+* the release synchroniser alone. The sequencer sees the end of the hold
+* about 40 to 63 ns later, so the first frame starts at 957.5 ns, or one
+* cycle later where it passes the edge at 395 ns. VCM is therefore taken at
+* the falling edges of TOP.
 .param pd_fall = 332.7n
 .include $ROOT/benches/macro_fixture.spice
 

@@ -97,9 +97,19 @@ While PDI is high the sequencer's flip-flops are cleared through pd as its rail 
 
 ### 5.2 Power-down
 
-PD high turns EN and AMP_EN off and raises PDI within a few nanoseconds, which clears the sequencer while its rail is still up. HG then turns the header off. The rail leaks down to a few tens of millivolts (28 mV at ff_hot in the standby bench), and the clamps hold the sequencer's outputs low.
+PD high turns EN and AMP_EN off and raises PDI within a few nanoseconds, which clears the sequencer while its rail is still up. HG then turns the header off, the rail leaks towards the point where the header's leakage meets that of the cells, and the clamps hold the sequencer's outputs low. The entry into power-down while the sequencer runs is checked in the RTL testbench only, and no transistor bench covers it yet.
 
-In power-down the CLK, RST_N and OFS_EN pins still reach input gates of the switched domain, and CMP from the latch reaches one input. With the rail near 0 V these gates cannot switch their outputs, so they draw no current from VDDD, and the charge of the CLK pin's own gate load comes from the clock driver outside the macro. Nothing on VDDD toggles. The standby current is the header's leakage at full drain voltage, the leakage of almsar_aon and the leakage of the analog core on VDDA.
+In power-down the CLK, RST_N and OFS_EN pins still reach input gates of the switched domain, and CMP from the latch reaches one input. With the rail near 0 V these gates cannot switch their outputs, so they draw no current from VDDD, and the charge of the CLK pin's own gate load comes from the clock driver outside the macro. Nothing on VDDD toggles.
+
+The standby bench (`signoff sim signoff/almsar.toml standby --corner C`) gives the currents below. It starts the rail at 0 V, where the header leaks most, and the rail stays below 0.13 V over the run.
+
+| Current (uA) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VDDA and VDDD (standby_current, at most 5) | 0.017 | 0.0010 | 0.078 | 1.707 |
+| VDDD alone | 0.0060 | 0.0003 | 0.032 | 0.307 |
+| VDDA alone | 0.011 | 0.0006 | 0.046 | 1.400 |
+
+At ff_hot about 0.24 uA of the VDDD current is the header's own off-current (2.4 nA/um over 100 um, from a DC operating point of one 1/0.3 um device at 1.32 V drain voltage, outside the project's benches). The rest, about 0.06 uA, is the always-on cell, whose off devices are 0.3 um or more long where the circuit allows it. Its clamps are on with no voltage across them. The first cut, with the sequencer and its CLK buffer on VDDD, drew 6.1 uA from VDDD at ff_hot.
 
 ### 5.3 Wake-up
 
@@ -108,15 +118,15 @@ The wake-up steps after PD falls are listed below, with the times of the power-u
 | Step | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | EN, AMP_EN high | at once | at once | at once | at once |
-| VDDS at 95 % of VDDD (ns after PD) | RAIL_TT | RAIL_SC | RAIL_SH | RAIL_FH |
-| PDI low, hold released (ns after PD) | HOLD_TT | HOLD_SC | HOLD_SH | HOLD_FH |
-| synchroniser released (ns after PD) | REL_TT | REL_SC | REL_SH | REL_FH |
+| VDDS at 95 % of VDDD (ns after PD) | 28.2 | 39.0 | 36.8 | 21.2 |
+| PDI low, hold released (ns after PD) | 38.8 | 46.2 | 54.7 | 36.2 |
+| synchroniser released (ns after PD) | 126.0 | 126.6 | 126.6 | 125.8 |
 
 From the release the steps are those of the RTL. TRACK and TOP rise at the next falling edge, PRE falls four cycles after release, the first frame starts eight cycles after release, and the first DVALID rises 22 cycles after release.
 
-The wake time is recounted as follows. The synchroniser releases at the second rising edge after PDI falls, and PDI falls a hold time h after PD. With PD just after a rising edge and h shorter than one cycle, as at every corner here, PDI falls before the next rising edge, which becomes the first synchroniser edge, so the first DVALID still comes 24 cycles (1.50 us) after PD, as without the header. The worst phase puts PD a time h before a rising edge, so that PDI falls just after it, and then the first DVALID comes h + 24 cycles after PD, at most HOLD_MAX ns + 1.50 us = WAKE_WORST us, which leaves WAKE_MARGIN us of the 2 us limit. A hold counted in clock cycles would have added a whole cycle for each cycle it held.
+The wake time is recounted as follows. The synchroniser releases at the second rising edge after PDI falls, and PDI falls a hold time h after PD. With PD just after a rising edge and h shorter than one cycle, as at every corner here, PDI falls before the next rising edge, which becomes the first synchroniser edge, so the first DVALID still comes 24 cycles (1.50 us) after PD, as without the header. The worst phase puts PD a time h before a rising edge, so that PDI falls just after it, and then the first DVALID comes h + 24 cycles after PD, at most 54.7 ns + 1.50 us = 1.555 us, which leaves 0.445 us of the 2 us limit. A hold counted in clock cycles would have added a whole cycle for each cycle it held.
 
-Every macro testbench lets PD fall 0.2 ns after a rising CLK edge, so the hold ends between two fixed rising edges at every corner and the frame timing of benches/macro_fixture.spice holds at every corner. A change of the hold range beyond one cycle must be checked against that fixture.
+The cosimulation benches see the end of the hold 5 ns later, through the bridge of section 6. In convert and offset PD falls at 249 ns, so the hold ends between the rising edges at 270 ns and 332.5 ns at every corner with about 20 ns to spare on either side, and the frame timing written in benches/macro_fixture.spice holds at every corner. A change of the hold range must be checked against that window. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives WAKEFIG.
 
 ### 5.4 Notes for the flow
 
@@ -176,9 +186,22 @@ The results below were obtained on this design.
 | directed RTL testbench (frame timing, codes, offset, wake-up, power-down, reset) | `make rtl-test` | 1998 passed, 0 failed |
 | same testbench on the mapped netlist with the kit's cell models | `make synth-test` | 1998 passed, 0 failed |
 | cosimulation, PD release and three frames, every corner | `signoff sim signoff/almsar.toml seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them |
-| standby current of the kit-cell netlist, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot |
+| standby current of the kit-cell netlist alone on VDDD, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot |
+| current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | SEQCONV |
+| macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.707 uA at ff_hot, 0.017 uA at tt, 0.0010 uA at ss_cold, 0.078 uA at ss_hot (section 5.2) |
+| power-up behind the header, kit-cell sequencer | `signoff sim signoff/almsar.toml powerup --corner C` | section 5.3 and the table below |
 
-The standby current of the sequencer alone is above its budget of 2.8 uA (2.5 uA of leakage and 0.3 uA for the clock pins, Almsar architecture, section 5), and above the 4.5 uA at which that section moves the sequencer behind a PMOS header. With the clock stopped the same netlist draws 4.62 uA at ff_hot, so leakage dominates and the clock gate adds about 0.24 uA. If the header is added, the sequencer must see PD high until its supply is up, because the flip-flops power up in an unknown state and are cleared only by PD or RST_N.
+The power-up bench prints the figures below at each corner. Early outputs count the 53 outputs of the switched domain that pass a quarter of VDDD before the sequencer's reset is released (PRE before the hold ends). The VDDD droop is taken behind 10 Ohm while the header turns on, the rail drop with the sequencer running, and the running current over the last eight cycles of the run, after release and before the first conversion.
+
+| Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| early outputs | at most 0 | 0 | 0 | 0 | 0 |
+| highest early output (V) | | 0.042 | 0.054 | 0.038 | 0.022 |
+| rail at 95 % to end of hold (ns) | at least 0 | 10.6 | 7.2 | 17.9 | 15.0 |
+| VDDD droop (mV) | at most 12 | 6.8 | 4.9 | 4.5 | 7.5 |
+| rail drop, sequencer running (mV) | at most 60 | 34.9 | 24.4 | 29.2 | 51.3 |
+| running current from VDDD (uA) | | 12.2 | 10.4 | 10.8 | 21.8 |
+The standby current of the sequencer alone on VDDD was above its budget of 2.8 uA (2.5 uA of leakage and 0.3 uA for the clock pins, Almsar architecture, section 5), and above the 4.5 uA at which that section moves the sequencer behind a PMOS header. With the clock stopped the same netlist draws 4.62 uA at ff_hot, so leakage dominates. Behind the header this current no longer reaches VDDD.
 
 ## 9. Simulation notes
 

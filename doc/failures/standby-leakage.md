@@ -10,4 +10,4 @@ Leakage of the cells themselves. The same netlist draws 4.62 uA with CLK stopped
 
 ## 3. Fix
 
-Not fixed in the sequencer, because removing cells cannot close a factor of nearly two. The fallback of the same section applies, which places the sequencer behind a PMOS header in the analog top level that PD turns off. The sequencer must then see PD high until its supply is up, because its flip-flops power up in an unknown state and are cleared only by PD or RST_N.
+Not fixed in the sequencer, because removing cells cannot close a factor of nearly two. The fallback of the same section applies. The sequencer, its CLK buffer and its decap fill sit on a switched rail behind a PMOS header in the analog top level, and a hand-written always-on cell on VDDD takes PD, drives EN and AMP_EN, turns the header on softly and holds the sequencer in reset until its rail is ready (sequencer document, section 5). The macro's standby current is now 1.707 uA at ff_hot, 0.307 uA of it from VDDD, and at most 0.078 uA at the other corners (`signoff sim signoff/almsar.toml standby --corner C`).
