@@ -7,7 +7,7 @@ Almsar convert testbench: eight levels and six upper-segment edges
 .include $ROOT/spice/almsar_core.spice
 .include $ROOT/spice/almsar.spice
 
-.param pd_fall = 249n
+.param pd_fall = 195n
 .include $ROOT/benches/macro_fixture.spice
 
 * ----------------------------------------------------------------------------

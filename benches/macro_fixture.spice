@@ -2,14 +2,13 @@
 * macro_fixture.spice   supplies, clock and loads of the macro testbenches
 * ============================================================================
 * Rising CLK edges at 20 ns + n 62.5 ns. PD falls at pd_fall, which a deck
-* sets. The sequencer sees the end of the hold about 40 to 63 ns after PD falls
-* (the hold and the 5 ns input bridge of the cosimulation view), and its
-* release synchroniser lets go at the second rising edge after that. With
-* pd_fall = 249 ns the hold ends between the edges at 270 ns and 332.5 ns at
-* every corner, the synchroniser lets go at 395 ns and the first frame starts
-* at 895 ns, so frame k samples at 1.05125 us + k us and its DVALID rises at
-* 1.770 us + k us. A deck also adds OFS_EN (node ofs_en) and the input source
-* behind 1 kOhm and the 10 pF pin (node vin).
+* sets. The switched rail is ready 36 to 55 ns after PD falls, and the hold of
+* the sequencer ends just after the next rising CLK edge, so its release
+* synchroniser lets go two rising edges later. With pd_fall = 195 ns the hold
+* ends at 270 ns at every corner, the synchroniser lets go at 395 ns and the
+* first frame starts at 895 ns, so frame k samples at 1.05125 us + k us and
+* its DVALID rises at 1.770 us + k us. A deck also adds OFS_EN (node ofs_en)
+* and the input source behind 1 kOhm and the 10 pF pin (node vin).
 
 * ----------------------------------------------------------------------------
 * Supplies and references

@@ -7,7 +7,7 @@ Almsar offset testbench: test-offset step at eight levels
 .include $ROOT/spice/almsar_core.spice
 .include $ROOT/spice/almsar.spice
 
-.param pd_fall = 249n
+.param pd_fall = 195n
 .include $ROOT/benches/macro_fixture.spice
 
 * ----------------------------------------------------------------------------

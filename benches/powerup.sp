@@ -105,7 +105,8 @@ Cdofs   dofs   0 5f
 
 .control
 set num_threads=1
-save vddd vddd#branch xdut.vdds xdut.pdi xdut.xseq.released pd track top clkc
+save vddd vddd#branch xdut.vdds xdut.pdi xdut.xaon.ready xdut.xseq.released pd track
++ top clkc
 + pre ofs up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 + up16 up17 up18 up19 up20 up21 up22 up23 up24 up25 up26 up27 up28 up29 up30
 + up31 up32 up33 up34 up35 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
@@ -114,6 +115,7 @@ run
 
 meas tran t_pd when v(pd)=$&half fall=1
 meas tran t_rail when v(xdut.vdds)=$&settled rise=1
+meas tran t_ready when v(xdut.xaon.ready)=$&half rise=1
 meas tran t_hold when v(xdut.pdi)=$&half fall=1
 meas tran t_release when v(xdut.xseq.released)=$&half rise=1
 
@@ -142,6 +144,7 @@ meas tran i_running avg vddd#branch from=0.49u to=0.99u
 
 let ready_to_release_ns = (t_hold - t_rail) * 1e9
 let rail_ready_ns = (t_rail - t_pd) * 1e9
+let ready_ns = (t_ready - t_pd) * 1e9
 let hold_ns = (t_hold - t_pd) * 1e9
 let release_ns = (t_release - t_pd) * 1e9
 let vddd_droop_mv = (supply - vddd_min) * 1000
@@ -152,6 +155,7 @@ echo "early_outputs = $&early_outputs"
 echo "worst_early_v = $&worst_early_v"
 echo "ready_to_release_ns = $&ready_to_release_ns"
 echo "rail_ready_ns = $&rail_ready_ns"
+echo "ready_ns = $&ready_ns"
 echo "hold_ns = $&hold_ns"
 echo "release_ns = $&release_ns"
 echo "vddd_droop_mv = $&vddd_droop_mv"

@@ -8,10 +8,9 @@ Almsar wake testbench: first codes after power-down release
 .include $ROOT/spice/almsar.spice
 
 * PD falls just after the rising CLK edge at 332.5 ns, the worst phase for
-* the release synchroniser alone. The sequencer sees the end of the hold
-* about 40 to 63 ns later, so the first frame starts at 957.5 ns, or one
-* cycle later where it passes the edge at 395 ns. VCM is therefore taken at
-* the falling edges of TOP.
+* the release synchroniser alone. The hold ends just after the rising edge
+* at 395 ns, so the first frame starts at 1020 ns and frame k samples at
+* 1.17625 us + k us. VCM is taken at the falling edges of TOP.
 .param pd_fall = 332.7n
 .include $ROOT/benches/macro_fixture.spice
 
@@ -36,7 +35,7 @@ CPIN   vin 0 10p
 * the CI time-out).
 .option method=gear reltol=1e-4 klu
 .csparam half = {vdd/2}
-.tran 0.5n 4.9u 0 5n
+.tran 0.5n 4.97u 0 5n
 
 .control
 set num_threads=1

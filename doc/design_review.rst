@@ -30,7 +30,7 @@ The table below lists the faults found in the plan before design work began, eac
      - Clock activity of the synchroniser and clock gate plus the leakage of a large sequencer give about 7 uA in power-down at ff_hot.
      - fatal
      - At most 36 flip-flops and 150 other cells, thermometer decoded from the SAR register, PD clearing a reset synchroniser, the sequencer clock gated by the kit's clock-gate cell, and a PMOS header as fallback above 4.5 uA.
-     - standby bench at every corner on the kit-cell netlist, row standby_current; cell counts in the README
+     - standby bench at every corner on the kit-cell netlist behind the header, row standby_current; power-up bench, rows powerup_early, powerup_ready, powerup_droop and powerup_rail_drop; cell counts in the README
    * - 4
      - Two planted faults could not move their figures: a unit slip in the array schematic is lost once the array is extracted, and a start-up gate tied to VDDA still lets the cell start.
      - serious

@@ -13,7 +13,7 @@
 * --------------------------------------------------------------------------
 * Always-on control and header
 * --------------------------------------------------------------------------
-XAON  VDDD VSSD PD VDDS HG EN AMP_EN PDI TRACK TOP CLKC PRE OFS UP0 UP1 UP2 UP3 UP4
+XAON  VDDD VSSD PD CLK VDDS HG EN AMP_EN PDI TRACK TOP CLKC PRE OFS UP0 UP1 UP2 UP3 UP4
 + UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17 UP18 UP19 UP20 UP21
 + UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31 UP32 UP33 UP34 UP35 DOUT0 DOUT1
 + DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DVALID DOFS almsar_aon

@@ -2,8 +2,8 @@
 * almsar_aon.spice   always-on power-down control on VDDD
 * ==========================================================================
 
-.subckt almsar_aon VDDD VSSD PD VDDS HG EN AMP_EN PDI TRACK TOP CLKC PRE OFS UP0
-+ UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17
+.subckt almsar_aon VDDD VSSD PD CLK VDDS HG EN AMP_EN PDI TRACK TOP CLKC PRE OFS
++ UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17
 + UP18 UP19 UP20 UP21 UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31 UP32
 + UP33 UP34 UP35 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9
 + DVALID DOFS
@@ -55,14 +55,41 @@ XMTP   READY  RDB   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  
 XMTN   READY  RDB   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * --------------------------------------------------------------------------
+* Ready taken at a rising CLK edge
+* --------------------------------------------------------------------------
+* The hold ends just after a rising edge, so the release edge and the frame
+* timing do not depend on how fast the rail comes up. CLK is gated by ENI, so
+* no node of the flip-flop moves in power-down.
+XMKP1  CKB    CLK   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMKP2  CKB    ENI   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMKN1  CKB    ENI   KN    VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; ENI on top, so KN alone follows CLK
+XMKN2  KN     CLK   VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMKIP  CKG    CKB   VDDD  VDDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMKIN  CKG    CKB   VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* True single-phase flip-flop, QB = not READY after each rising edge of CKG
+XMT1   TA     READY VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMT2   TX     CKG   TA    VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMT3   TX     READY VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMT4   TY     CKG   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMT5   TY     TX    TB    VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMT6   TB     CKG   VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMT7   QB     TY    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMT8   QB     CKG   TC    VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMT9   TC     TY    VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMTR   QB     ENI   VDDD  VDDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; sets QB in power-down
+XMQP   RQ     QB    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMQN   RQ     QB    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* --------------------------------------------------------------------------
 * Hold of the switched logic
 * --------------------------------------------------------------------------
-* PDI = NAND(ENI, READY) is the switched sequencer's power-down input and
-* the gate of every clamp.
+* PDI = NAND(ENI, RQ) is the switched sequencer's power-down input and the
+* gate of every clamp.
 XMHP1  PDI    ENI   VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; drives 53 clamp gates, 0.15 pF
-XMHP2  PDI    READY VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMHP2  PDI    RQ    VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMHN1  PDI    ENI   HN    VSSD  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMHN2  HN     READY VSSD  VSSD  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMHN2  HN     RQ    VSSD  VSSD  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * --------------------------------------------------------------------------
 * Clamps of the analog controls
@@ -129,6 +156,7 @@ XMCDOFS   DOFS   PDI   VSSD  VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34
 * Estimated wire loads
 * --------------------------------------------------------------------------
 XWPDI  PDI    VSSD  cparasitic c=40f
+XWCK   CLK    VSSD  cparasitic c=10f
 XWEN   EN     VSSD  cparasitic c=20f
 XWAMP  AMP_EN VSSD  cparasitic c=20f
 XWVS   VDDS   VSSD  cparasitic c=5f

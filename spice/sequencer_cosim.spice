@@ -13,7 +13,15 @@
 * -----------------------------------------------------------------------------
 Ain_clk     [CLK]     [clk_d]     to_logic
 Ain_rst_n   [RST_N]   [rst_n_d]   to_logic
-Ain_pd      [PD]      [pd_d]      to_logic_pd
+Ain_pd      [PD]      [pd_a]      to_logic
+
+* pd reaches the RTL at the next falling CLK edge and sets it at once. PRE
+* follows pd without the clock, and at a PD edge between breakpoints ngspice
+* could reject the analog step that Icarus had already run, which Icarus
+* cannot undo. The release edge is the same as in the circuit, because the
+* hold of the always-on cell ends just after a rising edge.
+Aclk_n      clk_d     clk_n_d     invert
+Apd_take    pd_a clk_n_d pd_a NULL pd_d NULL  take_falling
 Ain_ofs_en  [OFS_EN]  [ofs_en_d]  to_logic
 Ain_cmp     [CMP]     [cmp_d]     to_logic
 
@@ -91,11 +99,10 @@ Aout_dofs   [dofs_d]    [DOFS]    to_analog
 * Models
 * -----------------------------------------------------------------------------
 * XSPICE defaults every bridge and cosimulation delay to 1 ns, so each one is
-* set here. PD reaches PRE without a clock. With a 10 ps or 1 ns bridge the
-* PRE edge fell inside an analog step that ngspice then rejected, and Icarus
-* cannot step back, so PD takes 5 ns, after the hold's own edges have settled.
+* set here.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model to_logic_pd adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5n fall_delay=5n
+.model invert d_inverter rise_delay=10p fall_delay=10p
+.model take_falling d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=1
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=100p t_fall=100p
 .model sequencer_rtl d_cosim simulation="ivlng" delay=10p

@@ -88,10 +88,14 @@ The signals of almsar_aon are listed below.
 | HG | header gate, VDDD in power-down, pulled down through 30 kOhm when PD falls |
 | RB, RDY0 | rail-ready latch, set when VDDS is within about one PMOS threshold of VDDD, cleared by PD |
 | READY | RDY0 behind an RC delay of 80 kOhm and 0.2 pF |
-| PDI | NAND of PD low and READY, the pd input of almsar_seq and the gate of every clamp |
+| CKG | CLK gated by PD low, static in power-down |
+| QB, RQ | READY taken at the rising edge of CKG by a true single-phase flip-flop, QB set in power-down |
+| PDI | NAND of PD low and RQ, the pd input of almsar_seq and the gate of every clamp |
 | clamps | NMOS 1/0.13 um from each of TRACK, TOP, CLKC, PRE, OFS, UP[35:0], DOUT[9:0], DVALID and DOFS to VSSD, on while PDI is high |
 
 The header gate falls through a resistor onto the header's gate and Miller capacitance, so VDDS rises at about HG/R over 0.3 pF, some 50 mV/ns, whatever decoupling the flow adds. The detector's latch node RB is pulled high in power-down and pulled down by a 1 uA NMOS when PD falls, against a PMOS gated by VDDS. Once RDY0 rises it turns the sensing path off, so a droop of the running rail cannot clear READY. The RC delay covers the last part of the rail's rise, because the detector fires below 95 % of VDDD.
+
+READY is taken at the next rising CLK edge, so the hold ends just after a rising edge at every corner and the release edge does not depend on how fast the rail comes up. The flip-flop is the only clocked element on VDDD. Its clock is CLK gated by PD low in a NAND whose CLK transistors cannot move the output while PD is high, so no clock pin toggles on VDDD in power-down.
 
 While PDI is high the sequencer's flip-flops are cleared through pd as its rail comes up, and the clamps hold every output that leaves the switched domain low, so the analog receivers and the output pins see a defined low while the rail is off or rising. When PDI falls, the release synchroniser inside almsar_seq lets go at the second rising CLK edge, exactly as it did after PD before. PRE follows pd and rises with the end of the hold.
 
@@ -119,14 +123,15 @@ The wake-up steps after PD falls are listed below, with the times of the power-u
 |---|---|---|---|---|
 | EN, AMP_EN high | at once | at once | at once | at once |
 | VDDS at 95 % of VDDD (ns after PD) | 28.2 | 39.0 | 36.8 | 21.2 |
-| PDI low, hold released (ns after PD) | 38.8 | 46.2 | 54.7 | 36.2 |
-| synchroniser released (ns after PD) | 126.0 | 126.6 | 126.6 | 125.8 |
+| READY high (ns after PD) | R_TT | R_SC | R_SH | R_FH |
+| PDI low, hold released (ns after PD) | H_TT | H_SC | H_SH | H_FH |
+| synchroniser released (ns after PD) | L_TT | L_SC | L_SH | L_FH |
 
 From the release the steps are those of the RTL. TRACK and TOP rise at the next falling edge, PRE falls four cycles after release, the first frame starts eight cycles after release, and the first DVALID rises 22 cycles after release.
 
-The wake time is recounted as follows. The synchroniser releases at the second rising edge after PDI falls, and PDI falls a hold time h after PD. With PD just after a rising edge and h shorter than one cycle, as at every corner here, PDI falls before the next rising edge, which becomes the first synchroniser edge, so the first DVALID still comes 24 cycles (1.50 us) after PD, as without the header. The worst phase puts PD a time h before a rising edge, so that PDI falls just after it, and then the first DVALID comes h + 24 cycles after PD, at most 54.7 ns + 1.50 us = 1.555 us, which leaves 0.445 us of the 2 us limit. A hold counted in clock cycles would have added a whole cycle for each cycle it held.
+The wake time is recounted as follows. READY rises a time r after PD (RDY_MIN to RDY_MAX ns). The hold ends at the first rising edge after READY, the synchroniser's first edge is the next one and it releases at the one after, and the first DVALID follows 22 cycles after release. With PD just after a rising edge, r is shorter than one cycle at every corner, so the hold ends one cycle after PD and the first DVALID comes 25 cycles (1.5625 us) after PD, one cycle later than without the header. The worst phase puts READY just after a rising edge, which gives r + 25 cycles, at most RDY_MAX ns + 1.5625 us = WAKE_WORST us, and leaves WAKE_MARGIN us of the 2 us limit. A hold counted in more clock cycles would have added a whole cycle for each.
 
-The cosimulation benches see the end of the hold 5 ns later, through the bridge of section 6. In convert and offset PD falls at 249 ns, so the hold ends between the rising edges at 270 ns and 332.5 ns at every corner with about 20 ns to spare on either side, and the frame timing written in benches/macro_fixture.spice holds at every corner. A change of the hold range must be checked against that window. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives WAKEFIG.
+In convert and offset PD falls at 195 ns, so READY rises between the rising edges at 207.5 ns and 270 ns with more than 15 ns to spare on either side, the hold ends at 270 ns at every corner and the frame timing written in benches/macro_fixture.spice holds. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives WAKEFIG.
 
 ### 5.4 Notes for the flow
 
@@ -141,7 +146,7 @@ The following points must hold when the sequencer goes through the OpenROAD flow
 
 The RTL is simulated in Icarus with rtl/sg13g2_cells.sv, which models the kit's clock gate and is left out of synthesis. Synthesis reads the cell from the kit's Liberty file.
 
-The cosimulation view, almsar_seq_rtl in spice/sequencer_cosim.spice, runs the compiled RTL in ngspice through d_cosim with Icarus. The shim takes the top-level ports in declaration order, inputs first, and carries at most 32 bits in one port, so it runs the wrapper almsar_seq_cosim, which has one scalar port for every pin of the subcircuit in the same order. Inputs pass through adc_bridges with the threshold at vdd/2, and outputs through dac_bridges with 100 ps edges. Every bridge and cosimulation delay is set explicitly, because XSPICE defaults them to 1 ns. The PD input takes 5 ns, because PRE follows it without the clock and a faster edge stopped the run (doc/failures/cosim-time-reversal.md). The model gives the compiled file as $ROOT/build/rtl/almsar_seq.vvp, which the sign-off tool links into the run folder from an included file as well as from the deck.
+The cosimulation view, almsar_seq_rtl in spice/sequencer_cosim.spice, runs the compiled RTL in ngspice through d_cosim with Icarus. The shim takes the top-level ports in declaration order, inputs first, and carries at most 32 bits in one port, so it runs the wrapper almsar_seq_cosim, which has one scalar port for every pin of the subcircuit in the same order. Inputs pass through adc_bridges with the threshold at vdd/2, and outputs through dac_bridges with 100 ps edges. Every bridge and cosimulation delay is set explicitly, because XSPICE defaults them to 1 ns. The pd input is taken at the next falling CLK edge by an XSPICE flip-flop that PD sets at once. PRE follows pd without the clock, and a pd edge between breakpoints stopped the run (doc/failures/cosim-time-reversal.md). Because the hold ends just after a rising edge, the release edge is the same as in the circuit, and only the start of PRE comes half a cycle late in this view. The model gives the compiled file as $ROOT/build/rtl/almsar_seq.vvp, which the sign-off tool links into the run folder from an included file as well as from the deck.
 
 A deck that contains this view must not use .meas lines together with a run command in its control block. Batch ngspice then runs the transient twice, and the second Icarus instance in the same process finds no ports (the log shows "mismatched XSPICE/co-simulator input counts: 5/0"). Measures go in the control block after run.
 
@@ -187,7 +192,7 @@ The results below were obtained on this design.
 | same testbench on the mapped netlist with the kit's cell models | `make synth-test` | 1998 passed, 0 failed |
 | cosimulation, PD release and three frames, every corner | `signoff sim signoff/almsar.toml seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them |
 | standby current of the kit-cell netlist alone on VDDD, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot |
-| current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | SEQCONV |
+| current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | 14.5 uA at tt (convert_ua), CMP alternating, CLK straight onto the clock-gate pin |
 | macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.707 uA at ff_hot, 0.017 uA at tt, 0.0010 uA at ss_cold, 0.078 uA at ss_hot (section 5.2) |
 | power-up behind the header, kit-cell sequencer | `signoff sim signoff/almsar.toml powerup --corner C` | section 5.3 and the table below |
 
