@@ -19,7 +19,7 @@ The ports are listed below. All logic levels swing between VSSD and VDDD.
 | pd | input | power-down, asynchronous, active high |
 | ofs_en | input | test offset request, taken at the rising edge of cycle 0 |
 | cmp | input | latch decision, high when TOPM is above TOPR |
-| en, amp_en | output | bias and preamplifier enable, the inverse of pd without the clock |
+| en, amp_en | output | bias and preamplifier enable, the inverse of pd without the clock, left open in the macro (section 5) |
 | pre | output | bias precharge pulse |
 | track | output | sampling switches on |
 | top | output | top-plate VCM switches on, falling edge is the sampling instant |
@@ -71,12 +71,12 @@ The sequencer runs on a switched rail (VDDS) behind a PMOS header in the analog 
 
 | Domain | Supply | Contents |
 |---|---|---|
-| always-on | VDDD | almsar_aon: PD input, EN, AMP_EN, header gate, rail-ready detector, ready delay, hold PDI, 53 output clamps |
+| always-on | VDDD | almsar_aon: PD input, EN, AMP_EN, header gate, rail-ready detector, ready delay, flip-flop taking READY at a CLK edge, hold PDI, 53 output clamps |
 | header | VDDD to VDDS | header (spice/header.spice): PMOS 100/0.3 um, 0.3 pF Miller capacitor, 1 pF MOS decoupling |
 | switched | VDDS | almsar_seq in kit cells, the CLK buffer and clock tree, the decap fill |
 | analog | VDDA | almsar_core |
 
-No flip-flop and no clock pin sits on VDDD. The switched sequencer is unchanged. Its pd input is driven by PDI, its own en and amp_en outputs are left open, and almsar_aon drives EN and AMP_EN directly from PD.
+The only flip-flop on VDDD is the one that takes READY (section 5.1), and its clock is gated off in power-down. The switched sequencer is unchanged. Its pd input is driven by PDI, its own en and amp_en outputs are left open, and almsar_aon drives EN and AMP_EN directly from PD.
 
 ### 5.1 Always-on cell
 
@@ -103,17 +103,17 @@ While PDI is high the sequencer's flip-flops are cleared through pd as its rail 
 
 PD high turns EN and AMP_EN off and raises PDI within a few nanoseconds, which clears the sequencer while its rail is still up. HG then turns the header off, the rail leaks towards the point where the header's leakage meets that of the cells, and the clamps hold the sequencer's outputs low. The entry into power-down while the sequencer runs is checked in the RTL testbench only, and no transistor bench covers it yet.
 
-In power-down the CLK, RST_N and OFS_EN pins still reach input gates of the switched domain, and CMP from the latch reaches one input. With the rail near 0 V these gates cannot switch their outputs, so they draw no current from VDDD, and the charge of the CLK pin's own gate load comes from the clock driver outside the macro. Nothing on VDDD toggles.
+In power-down the CLK, RST_N and OFS_EN pins still reach input gates of the switched domain, and CMP from the latch reaches one input. With the rail near 0 V these gates cannot switch their outputs, so they draw no current from VDDD. CLK also reaches the gating NAND of the always-on flip-flop, whose output PD holds high through a parallel PMOS, while the node between its NMOS is only pulled towards VSSD. The charge of these gate loads comes from the clock driver outside the macro, and no node on VDDD switches.
 
 The standby bench (`signoff sim signoff/almsar.toml standby --corner C`) gives the currents below. It starts the rail at 0 V, where the header leaks most, and the rail stays below 0.13 V over the run.
 
 | Current (uA) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDDA and VDDD (standby_current, at most 5) | 0.017 | 0.0010 | 0.078 | 1.707 |
-| VDDD alone | 0.0060 | 0.0003 | 0.032 | 0.307 |
-| VDDA alone | 0.011 | 0.0006 | 0.046 | 1.400 |
+| VDDA and VDDD (standby_current, at most 5) | 0.018 | 0.0008 | 0.080 | 1.738 |
+| VDDD alone | 0.0068 | 0.0002 | 0.034 | 0.337 |
+| VDDA alone | 0.011 | 0.0007 | 0.046 | 1.400 |
 
-At ff_hot about 0.24 uA of the VDDD current is the header's own off-current (2.4 nA/um over 100 um, from a DC operating point of one 1/0.3 um device at 1.32 V drain voltage, outside the project's benches). The rest, about 0.06 uA, is the always-on cell, whose off devices are 0.3 um or more long where the circuit allows it. Its clamps are on with no voltage across them. The first cut, with the sequencer and its CLK buffer on VDDD, drew 6.1 uA from VDDD at ff_hot.
+At ff_hot about 0.24 uA of the VDDD current is the header's own off-current (2.4 nA/um over 100 um, from a DC operating point of one 1/0.3 um device at 1.32 V drain voltage, outside the project's benches). The rest, about 0.1 uA, is the always-on cell, whose off devices are 0.3 um or more long where speed allows it. Its clamps are on with no voltage across them. The first cut, with the sequencer and its CLK buffer on VDDD, drew 6.1 uA from VDDD at ff_hot.
 
 ### 5.3 Wake-up
 
@@ -122,16 +122,16 @@ The wake-up steps after PD falls are listed below, with the times of the power-u
 | Step | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | EN, AMP_EN high | at once | at once | at once | at once |
-| VDDS at 95 % of VDDD (ns after PD) | 28.2 | 39.0 | 36.8 | 21.2 |
-| READY high (ns after PD) | R_TT | R_SC | R_SH | R_FH |
-| PDI low, hold released (ns after PD) | H_TT | H_SC | H_SH | H_FH |
-| synchroniser released (ns after PD) | L_TT | L_SC | L_SH | L_FH |
+| VDDS at 95 % of VDDD (ns after PD) | 28.1 | 38.9 | 36.7 | 21.2 |
+| READY high (ns after PD) | 38.2 | 45.3 | 53.8 | 35.7 |
+| PDI low, hold released (ns after PD) | 63.1 | 63.3 | 63.4 | 63.0 |
+| synchroniser released (ns after PD) | 188.5 | 189.1 | 189.1 | 188.3 |
 
 From the release the steps are those of the RTL. TRACK and TOP rise at the next falling edge, PRE falls four cycles after release, the first frame starts eight cycles after release, and the first DVALID rises 22 cycles after release.
 
-The wake time is recounted as follows. READY rises a time r after PD (RDY_MIN to RDY_MAX ns). The hold ends at the first rising edge after READY, the synchroniser's first edge is the next one and it releases at the one after, and the first DVALID follows 22 cycles after release. With PD just after a rising edge, r is shorter than one cycle at every corner, so the hold ends one cycle after PD and the first DVALID comes 25 cycles (1.5625 us) after PD, one cycle later than without the header. The worst phase puts READY just after a rising edge, which gives r + 25 cycles, at most RDY_MAX ns + 1.5625 us = WAKE_WORST us, and leaves WAKE_MARGIN us of the 2 us limit. A hold counted in more clock cycles would have added a whole cycle for each.
+The wake time is recounted as follows. READY rises a time r after PD (35.7 to 53.8 ns). The hold ends at the first rising edge after READY, the synchroniser's first edge is the next one and it releases at the one after, and the first DVALID follows 22 cycles after release. With PD just after a rising edge, r is shorter than one cycle at every corner, so the hold ends one cycle after PD and the first DVALID comes 25 cycles (1.5625 us) after PD, one cycle later than without the header. The worst phase puts READY just after a rising edge, which gives r + 25 cycles, at most 53.8 ns + 1.5625 us = 1.616 us, and leaves 0.384 us of the 2 us limit. A hold counted in more clock cycles would have added a whole cycle for each.
 
-In convert and offset PD falls at 195 ns, so READY rises between the rising edges at 207.5 ns and 270 ns with more than 15 ns to spare on either side, the hold ends at 270 ns at every corner and the frame timing written in benches/macro_fixture.spice holds. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives WAKEFIG.
+In convert and offset PD falls at 195 ns, so READY rises between the rising edges at 207.5 ns and 270 ns with more than 15 ns to spare on either side, the hold ends at 270 ns at every corner and the frame timing written in benches/macro_fixture.spice holds. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives first_code_us = 1.5624 us with four codes of 428 and vcm_error_mv = 0.146 mV at tt, and 1.5624 us, 428 and 0.082 mV at ff_hot (`signoff sim signoff/almsar.toml wake --corner C`).
 
 ### 5.4 Notes for the flow
 
@@ -193,7 +193,7 @@ The results below were obtained on this design.
 | cosimulation, PD release and three frames, every corner | `signoff sim signoff/almsar.toml seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them |
 | standby current of the kit-cell netlist alone on VDDD, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot |
 | current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | 14.5 uA at tt (convert_ua), CMP alternating, CLK straight onto the clock-gate pin |
-| macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.707 uA at ff_hot, 0.017 uA at tt, 0.0010 uA at ss_cold, 0.078 uA at ss_hot (section 5.2) |
+| macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.738 uA at ff_hot, 0.018 uA at tt, 0.0008 uA at ss_cold, 0.080 uA at ss_hot (section 5.2) |
 | power-up behind the header, kit-cell sequencer | `signoff sim signoff/almsar.toml powerup --corner C` | section 5.3 and the table below |
 
 The power-up bench prints the figures below at each corner. Early outputs count the 53 outputs of the switched domain that pass a quarter of VDDD before the sequencer's reset is released (PRE before the hold ends). The VDDD droop is taken behind 10 Ohm while the header turns on, the rail drop with the sequencer running, and the running current over the last eight cycles of the run, after release and before the first conversion.
@@ -201,11 +201,12 @@ The power-up bench prints the figures below at each corner. Early outputs count 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | early outputs | at most 0 | 0 | 0 | 0 | 0 |
-| highest early output (V) | | 0.042 | 0.054 | 0.038 | 0.022 |
-| rail at 95 % to end of hold (ns) | at least 0 | 10.6 | 7.2 | 17.9 | 15.0 |
-| VDDD droop (mV) | at most 12 | 6.8 | 4.9 | 4.5 | 7.5 |
+| highest early output (V) | | 0.043 | 0.054 | 0.038 | 0.025 |
+| rail at 95 % to end of hold (ns) | at least 0 | 34.9 | 24.4 | 26.6 | 41.8 |
+| VDDD droop (mV) | at most 12 | 7.0 | 4.9 | 4.5 | 7.5 |
 | rail drop, sequencer running (mV) | at most 60 | 34.9 | 24.4 | 29.2 | 51.3 |
-| running current from VDDD (uA) | | 12.2 | 10.4 | 10.8 | 21.8 |
+| running current from VDDD (uA) | | 11.8 | 10.1 | 10.5 | 21.0 |
+
 The standby current of the sequencer alone on VDDD was above its budget of 2.8 uA (2.5 uA of leakage and 0.3 uA for the clock pins, Almsar architecture, section 5), and above the 4.5 uA at which that section moves the sequencer behind a PMOS header. With the clock stopped the same netlist draws 4.62 uA at ff_hot, so leakage dominates. Behind the header this current no longer reaches VDDD.
 
 ## 9. Simulation notes

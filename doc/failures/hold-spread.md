@@ -10,4 +10,4 @@ Both delays were set by the current of a long NMOS at full gate drive, which hal
 
 ## 3. Fix
 
-The header gate now falls through a 30 kOhm rppd resistor, and the ready delay is an RC of 80 kOhm and 0.2 pF behind the detector. In a testbench of the always-on cell and the header alone (rail load 6.3 pF, VDDD behind 10 Ohm) the hold spread fell from 51 to 95 ns to 37 to 57 ns over the four corners, with the rail at 95 % of VDDD 8 to 19 ns before the hold ends. The power-up bench figures are in the sequencer document, section 5.3.
+The header gate now falls through a 30 kOhm rppd resistor, and the ready delay is an RC of 80 kOhm and 0.2 pF behind the detector. In a testbench of the always-on cell and the header alone (rail load 6.3 pF, VDDD behind 10 Ohm) the time from PD to the end of the hold fell from 51 to 95 ns to 37 to 57 ns over the four corners, with the rail at 95 % of VDDD 8 to 19 ns before that. The hold is now also taken at the next rising CLK edge, so the release edge no longer depends on the remaining spread as long as READY comes within one cycle of PD. The power-up bench figures are in the sequencer document, section 5.3.

@@ -10,4 +10,4 @@ Leakage of the cells themselves. The same netlist draws 4.62 uA with CLK stopped
 
 ## 3. Fix
 
-Not fixed in the sequencer, because removing cells cannot close a factor of nearly two. The fallback of the same section applies. The sequencer, its CLK buffer and its decap fill sit on a switched rail behind a PMOS header in the analog top level, and a hand-written always-on cell on VDDD takes PD, drives EN and AMP_EN, turns the header on softly and holds the sequencer in reset until its rail is ready (sequencer document, section 5). The macro's standby current is now 1.707 uA at ff_hot, 0.307 uA of it from VDDD, and at most 0.078 uA at the other corners (`signoff sim signoff/almsar.toml standby --corner C`).
+Not fixed in the sequencer, because removing cells cannot close a factor of nearly two. The fallback of the same section applies. The sequencer, its CLK buffer and its decap fill sit on a switched rail behind a PMOS header in the analog top level, and a hand-written always-on cell on VDDD takes PD, drives EN and AMP_EN, turns the header on softly and holds the sequencer in reset until its rail is ready (sequencer document, section 5). The macro's standby current is now 1.738 uA at ff_hot, 0.337 uA of it from VDDD, and at most 0.080 uA at the other corners (`signoff sim signoff/almsar.toml standby --corner C`).
