@@ -190,11 +190,12 @@ The results below were obtained on this design.
 |---|---|---|
 | directed RTL testbench (frame timing, codes, offset, wake-up, power-down, reset) | `make rtl-test` | 1998 passed, 0 failed |
 | same testbench on the mapped netlist with the kit's cell models | `make synth-test` | 1998 passed, 0 failed |
-| cosimulation, PD release and three frames, every corner | `signoff sim signoff/almsar.toml seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them |
+| cosimulation, PD release and three frames, every corner | `signoff sim signoff/almsar.toml seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them (the same at tt after the pd input of the view changed, section 6) |
 | standby current of the kit-cell netlist alone on VDDD, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot |
 | current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | 14.5 uA at tt (convert_ua), CMP alternating, CLK straight onto the clock-gate pin |
 | macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.738 uA at ff_hot, 0.018 uA at tt, 0.0008 uA at ss_cold, 0.080 uA at ss_hot (section 5.2) |
 | power-up behind the header, kit-cell sequencer | `signoff sim signoff/almsar.toml powerup --corner C` | section 5.3 and the table below |
+| planted fault aon_hold_ignores_ready, hold without the ready detector | `signoff sim signoff/almsar.toml powerup --corner tt` on a copy with tests/faults/aon_hold_ignores_ready.patch applied | hold ends 0.9 ns after PD, 27.2 ns before the rail is ready, 18 outputs up to 0.84 V before release; powerup_ready and powerup_early missed |
 
 The power-up bench prints the figures below at each corner. Early outputs count the 53 outputs of the switched domain that pass a quarter of VDDD before the sequencer's reset is released (PRE before the hold ends). The VDDD droop is taken behind 10 Ohm while the header turns on, the rail drop with the sequencer running, and the running current over the last eight cycles of the run, after release and before the first conversion.
 
