@@ -9,9 +9,10 @@
 
 * Unit 4.08 um square: 24.97 fF area plus 0.65 fF perimeter, 25.6 fF in all.
 * Every unit is its own instance so that each one draws its own mismatch.
-* Bridge is one unit plus a 31st of the BRGM parasitic. BRGM is estimated at
-* 6.0 fF (5.6 fF strap and exit wire, 0.4 fF reset-switch drain), so the
-* bridge is 25.81 fF, a 4.095 um square.
+* Each bridge is one unit plus a 31st of its node's parasitic Cp, taken from
+* the extracted layout (layout/cdac_array.py) and 0.4 fF of reset-switch
+* drain, and divided by 1 - 8.0/875 because BRGM and BRGR couple by 8.0 fF,
+* so a step on one node moves the other plate the same way.
 
 * --------------------------------------------------------------------------
 * Main array, upper segment
@@ -89,7 +90,7 @@ XCL34_1  BRGM BM34 cap_cmim w=4.08u l=4.08u
 * 1-unit element on BM35
 XCL35_0  BRGM BM35 cap_cmim w=4.08u l=4.08u
 * bottom plate on TOPM, where its substrate parasitic only attenuates
-XCBM   BRGM TOPM cap_cmim w=4.095u l=4.095u
+XCBM   BRGM TOPM cap_cmim w=4.19u l=4.19u  $ Cp 34.9 fF gives 27.0 fF
 
 * --------------------------------------------------------------------------
 * Reference-side array, upper segment at VREFL
@@ -166,7 +167,7 @@ XCQ2_0  BRGR VREFL cap_cmim w=4.08u l=4.08u
 XCQ2_1  BRGR VREFL cap_cmim w=4.08u l=4.08u
 * 1-unit element at VREFL
 XCQ1_0  BRGR VREFL cap_cmim w=4.08u l=4.08u
-XCBR   BRGR TOPR cap_cmim w=4.095u l=4.095u
+XCBR   BRGR TOPR cap_cmim w=4.06u l=4.06u  $ Cp 38.8 fF gives 27.1 fF, less 1.7 fF of BRGR-TOPR wiring beyond the main bridge's own
 
 * --------------------------------------------------------------------------
 * Dummy ring
@@ -224,54 +225,5 @@ XCD48  VSSA VSSA cap_cmim w=4.08u l=4.08u
 XCD49  VSSA VSSA cap_cmim w=4.08u l=4.08u
 XCD50  VSSA VSSA cap_cmim w=4.08u l=4.08u
 XCD51  VSSA VSSA cap_cmim w=4.08u l=4.08u
-
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-* TopMetal1 straps in the channels, mostly shielded by the Metal5 plates
-XWTOPM TOPM VSSA cparasitic c=20f
-XWTOPR TOPR VSSA cparasitic c=20f
-* lower-block strap and exit wire to the reset switch
-XWBRGM BRGM VSSA cparasitic c=5.6f
-XWBRGR BRGR VSSA cparasitic c=5.6f
-* bottom plates: 0.5 fF of Metal5 plate a unit plus 1.5 fF of route to the edge
-XWBM0   BM0   VSSA cparasitic c=2.0f
-XWBM1   BM1   VSSA cparasitic c=2.0f
-XWBM2   BM2   VSSA cparasitic c=2.0f
-XWBM3   BM3   VSSA cparasitic c=2.0f
-XWBM4   BM4   VSSA cparasitic c=2.0f
-XWBM5   BM5   VSSA cparasitic c=2.0f
-XWBM6   BM6   VSSA cparasitic c=2.0f
-XWBM7   BM7   VSSA cparasitic c=2.0f
-XWBM8   BM8   VSSA cparasitic c=2.0f
-XWBM9   BM9   VSSA cparasitic c=2.0f
-XWBM10  BM10  VSSA cparasitic c=2.0f
-XWBM11  BM11  VSSA cparasitic c=2.0f
-XWBM12  BM12  VSSA cparasitic c=2.0f
-XWBM13  BM13  VSSA cparasitic c=2.0f
-XWBM14  BM14  VSSA cparasitic c=2.0f
-XWBM15  BM15  VSSA cparasitic c=2.0f
-XWBM16  BM16  VSSA cparasitic c=2.0f
-XWBM17  BM17  VSSA cparasitic c=2.0f
-XWBM18  BM18  VSSA cparasitic c=2.0f
-XWBM19  BM19  VSSA cparasitic c=2.0f
-XWBM20  BM20  VSSA cparasitic c=2.0f
-XWBM21  BM21  VSSA cparasitic c=2.0f
-XWBM22  BM22  VSSA cparasitic c=2.0f
-XWBM23  BM23  VSSA cparasitic c=2.0f
-XWBM24  BM24  VSSA cparasitic c=2.0f
-XWBM25  BM25  VSSA cparasitic c=2.0f
-XWBM26  BM26  VSSA cparasitic c=2.0f
-XWBM27  BM27  VSSA cparasitic c=2.0f
-XWBM28  BM28  VSSA cparasitic c=2.0f
-XWBM29  BM29  VSSA cparasitic c=2.0f
-XWBM30  BM30  VSSA cparasitic c=2.0f
-XWBM31  BM31  VSSA cparasitic c=9.5f
-XWBM32  BM32  VSSA cparasitic c=5.5f
-XWBM33  BM33  VSSA cparasitic c=3.5f
-XWBM34  BM34  VSSA cparasitic c=2.5f
-XWBM35  BM35  VSSA cparasitic c=2.0f
-XWBS    BS    VSSA cparasitic c=2.0f
-XWBOFS  BOFS  VSSA cparasitic c=9.5f
 
 .ends cdac_array
