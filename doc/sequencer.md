@@ -131,7 +131,7 @@ From the release the steps are those of the RTL. TRACK and TOP rise at the next 
 
 The wake time is recounted as follows. READY rises a time r after PD (35.7 to 53.8 ns). The hold ends at the first rising edge after READY, the synchroniser's first edge is the next one and it releases at the one after, and the first DVALID follows 22 cycles after release. With PD just after a rising edge, r is shorter than one cycle at every corner, so the hold ends one cycle after PD and the first DVALID comes 25 cycles (1.5625 us) after PD, one cycle later than without the header. The worst phase puts READY just after a rising edge, which gives r + 25 cycles, at most 53.8 ns + 1.5625 us = 1.616 us, and leaves 0.384 us of the 2 us limit. A hold counted in more clock cycles would have added a whole cycle for each.
 
-In convert and offset PD falls at 195 ns, so READY rises between the rising edges at 207.5 ns and 270 ns with more than 15 ns to spare on either side, the hold ends at 270 ns at every corner and the frame timing written in benches/macro_fixture.spice holds. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives first_code_us = 1.5624 us with four codes of 428 and vcm_error_mv = 0.146 mV at tt, and 1.5624 us, 428 and 0.082 mV at ff_hot (`signoff sim signoff/almsar.toml wake --corner C`).
+In convert and offset PD falls at 195 ns, so READY rises between the rising edges at 207.5 ns and 270 ns with more than 15 ns to spare on either side, the hold ends at 270 ns at every corner and the frame timing written in benches/macro_fixture.spice holds. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives first_code_us = 1.5624 us with four codes of 428 and vcm_error_mv = 0.146 mV at tt, and 1.5624 us, 428 and 0.077 mV at ff_hot (`signoff sim signoff/almsar.toml wake --corner C`, after the merge of the drawn array).
 
 ### 5.4 Notes for the flow
 
