@@ -2,8 +2,11 @@
 * macro_fixture.spice   supplies, clock and loads of the macro testbenches
 * ============================================================================
 * Rising CLK edges at 20 ns + n 62.5 ns. PD falls at pd_fall, which a deck
-* sets. With pd_fall = 300 ns the release synchroniser lets go at 395 ns and
-* the first frame starts at 895 ns, so frame k samples at 1.05125 us + k us and
+* sets. The switched rail is ready 36 to 55 ns after PD falls, and the hold of
+* the sequencer ends just after the next rising CLK edge, so its release
+* synchroniser lets go two rising edges later. With pd_fall = 195 ns the hold
+* ends at 270 ns at every corner, the synchroniser lets go at 395 ns and the
+* first frame starts at 895 ns, so frame k samples at 1.05125 us + k us and
 * its DVALID rises at 1.770 us + k us. A deck also adds OFS_EN (node ofs_en)
 * and the input source behind 1 kOhm and the 10 pF pin (node vin).
 
@@ -41,5 +44,7 @@ CL9 dout9 0 5f
 CLV dvalid 0 5f
 CLO dofs 0 5f
 
-* Top plates and bridge nodes float in power-down and leak to VSSA
+* Top plates and bridge nodes float in power-down and leak to VSSA, and the
+* switched sequencer rail has leaked to VSSD
 .ic v(xdut.xcore.topm)=0 v(xdut.xcore.topr)=0 v(xdut.xcore.brgm)=0 v(xdut.xcore.brgr)=0
+.ic v(xdut.vdds)=0
