@@ -71,7 +71,7 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
 | dnl, sndr, inl_corrected, model_agreement, logic_bench, flow rows | | | not built | | | |
 | bridge_min | convert.bridge_min_v (V) | at least -0.05 | -0.026 | -0.021 | -0.022 | -0.043 |
-| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.14 | 0.27 | 0.31 | 0.07 |
+| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.15 | 0.27 | 0.31 | 0.07 |
 | bias_vcm | bias.vcm_error_mv (mV) | at most 10 | 0.001 | 0.001 | 0.001 | 0.001 |
 | sampler_stress | sampler.stress_v (V) | at most 1.65 | 1.423 | 1.445 | 1.376 | 1.500 |
 | sampler_drive | sampler.boost_vdda | at least 0.85 | 0.906 | 0.910 | 0.910 | 0.891 |
@@ -86,7 +86,7 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 | offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
 | offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
 
-All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN, except those that the present preamplifier changes. These come from `signoff sim` runs on it: the comparator rows (doc/comparator.md, sections 4 and 6), the offset rows at tt, conversion, active_current and bridge_min at tt, ss_cold and ff_hot, standby_current at ff_hot, and wake and wake_vcm at ss_cold, ss_hot and ff_hot (the same codes at 1.470 us, wake_vcm 0.27, 0.31 and 0.07 mV). The ss_hot column of conversion, active_current and bridge_min, the other standby corners and the tt column of wake were simulated with the previous preamplifier. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
+All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN, except those that the present preamplifier changes. These come from `signoff sim` runs on it: the comparator rows (doc/comparator.md, sections 4 and 6), the offset rows at tt, conversion, active_current and bridge_min at tt, ss_cold and ff_hot, standby_current at ss_cold and ff_hot, and wake and wake_vcm at every corner. The ss_hot column of conversion, active_current and bridge_min and the tt and ss_hot columns of standby_current were simulated with the previous preamplifier. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
 
 One convert run at tt (14 frames, 14.85 us) took 10.0 CPU-minutes on one ngspice thread, the offset run 11.6, a wake run 2.8 and a standby run 2.5. The whole CI took 16.5 minutes of wall time on 8 cores.
 

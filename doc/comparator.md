@@ -104,9 +104,9 @@ The macro benches were run with `signoff sim` on the present preamplifier at the
 | convert | tt | residual_lsb 0.475 (row at most 2), active_ua 131.3 (row at most 200), bridge_min_v -0.026 |
 | convert | ss_cold | residual_lsb 0.436, active_ua 103.2, bridge_min_v -0.021 |
 | convert | ff_hot | residual_lsb 0.589, active_ua 173.4, bridge_min_v -0.043 |
-| wake | ss_cold, ss_hot, ff_hot | first code 428 at 1.470 us at each, vcm_error_mv 0.27, 0.31, 0.07 |
+| wake | tt, ss_cold, ss_hot, ff_hot | first code 428 at 1.470 us at each, vcm_error_mv 0.15, 0.27, 0.31, 0.07 |
 | offset | tt | steps 15.56 to 15.75 LSB (spread 0.186), code shift 16 at every level, no DOFS error |
-| standby | ff_hot | supply_ua 7.59 (7.48 with the previous preamplifier, row pending) |
+| standby | ss_cold, ff_hot | supply_ua 1.09, and 7.59 at ff_hot (7.48 with the previous preamplifier, row pending) |
 
 With the previous preamplifier the same convert runs gave residual_lsb 0.475, 0.436 and 0.651 and active_ua 112.3, 73.5 and 181.9.
 
