@@ -6,7 +6,7 @@ With a 72 um input pair and two 19 fF neutralisation capacitors the comparator r
 
 ## Cause
 
-The step is taken at the OFS edge, where the plates are 22 to 54 mV apart, and divided by the bit-4 trial step, which starts 19 mV from balance at every level. Both plates float, so each step is the drive divided by the plate capacitance plus the charge that the preamplifier takes, and that charge depends on the state of the pair. Away from balance one device carries most of the tail, its branch drops far more than 0.3 V because the bleed source no longer carries its share, and the device leaves saturation, where its full channel charge loads the plate. Diode clamps across the outputs, which hold the device in saturation, raised the coupling at 54 mV from 0.724 to 0.833, which supports this reading. A bench of two plates, the bias cell, the preamplifier and the latch, stepping one plate in each of the two states, reproduced the fault: the coupling from the drive to the plate was 0.724 at 54 mV and 0.830 at 19 mV from balance, a step of 13.9 LSB, and the previous preamplifier gave 0.923 and 0.926 (16.0 LSB, 16.07 to 16.10 in the offset bench).
+The step is taken at the OFS edge, where the plates are 22 to 54 mV apart, and divided by the bit-4 trial step, which starts 19 mV from balance at every level. Both plates float, so each step is the drive divided by the plate capacitance plus the charge that the preamplifier takes, and that charge depends on the state of the pair. Away from balance one device carries most of the tail, its branch drops far more than 0.3 V because the bleed source no longer carries its share, and the device leaves saturation, where its full channel charge loads the plate. Diode clamps across the outputs, which hold the device in saturation, raised the coupling at 54 mV from 0.724 to 0.833, which supports this reading. A scratch deck (not kept in the project) of two plates, the bias cell, the preamplifier and the latch, stepping one plate in each of the two states, reproduced the fault: the coupling from the drive to the plate was 0.724 at 54 mV and 0.830 at 19 mV from balance, a step of 13.9 LSB, and the previous preamplifier gave 0.923 and 0.926 (16.0 LSB, 16.07 to 16.10 in the offset bench).
 
 The coupling over the OFS range (22 to 54 mV) in the same bench was the figure of merit for the attempts below.
 
