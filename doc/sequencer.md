@@ -195,6 +195,7 @@ The results below were obtained on this design.
 | current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | 14.5 uA at tt (convert_ua), CMP alternating, CLK straight onto the clock-gate pin |
 | macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.738 uA at ff_hot, 0.018 uA at tt, 0.0008 uA at ss_cold, 0.080 uA at ss_hot (section 5.2) |
 | power-up behind the header, kit-cell sequencer | `signoff sim signoff/almsar.toml powerup --corner C` | section 5.3 and the table below |
+| conversion with the header and always-on cell in the macro, PD at 195 ns | `signoff sim signoff/almsar.toml convert --corner tt` | residual_lsb 0.475 LSB, active_ua 113.05 uA, bridge_min_v -0.0335 V, the first frame at 895 ns as before |
 | planted fault aon_hold_ignores_ready, hold without the ready detector | `signoff sim signoff/almsar.toml powerup --corner tt` on a copy with tests/faults/aon_hold_ignores_ready.patch applied | hold ends 0.9 ns after PD, 27.2 ns before the rail is ready, 18 outputs up to 0.84 V before release; powerup_ready and powerup_early missed |
 
 The power-up bench prints the figures below at each corner. Early outputs count the 53 outputs of the switched domain that pass a quarter of VDDD before the sequencer's reset is released (PRE before the hold ends). The VDDD droop is taken behind 10 Ohm while the header turns on, the rail drop with the sequencer running, and the running current over the last eight cycles of the run, after release and before the first conversion.
