@@ -49,8 +49,8 @@ The table below lists the faults found in the plan before design work began, eac
    * - 7
      - The bridge-node parasitic of 6 to 8 fF gives up to 0.38 LSB of systematic DNL if the bridge is one unit.
      - serious
-     - The bridge capacitor is Cu + Cp/31. The schematic uses an estimated Cp of 6.0 fF (bridge 25.81 fF), to be replaced by the extracted value.
-     - array bench on the extracted array and row dnl (both pending)
+     - The bridge capacitor is Cu + Cp/31, sized from the Cp extracted from the drawn array (34.5 fF on BRGM, 38.5 fF on BRGR), see doc/cdac.md.
+     - array bench on the extracted array, row array_dnl at every corner and array_dnl_mismatch with 20 seeds; row dnl (pending, with the model)
    * - 8
      - With only the latch as its load the preamplifier pole sits at 200 to 400 MHz and its noise at 0.23 LSB.
      - serious
@@ -65,7 +65,7 @@ The table below lists the faults found in the plan before design work began, eac
      - Direct coupling of 0.08 fF from a lower bottom-plate route to TOPM moves its bit by 0.1 LSB, and straps crossing those routes reach about 1 LSB.
      - serious
      - Lower segments and bridges sit in their own centroid block, lower routes pass under TopMetal1 only below a grounded Metal4 shield, and each lower net couples less than 0.03 fF to TOPM or TOPR.
-     - array bench and coupling listing from the extraction (pending, with the drawn array)
+     - array bench on the extracted array, row array_coupling (at most 0.03 fF)
 
 2. Cases from a second reading
 ==============================
@@ -100,9 +100,39 @@ A second reading of the plan found the cases below. Cases 11 to 13 are covered b
      - The fallback PMOS header would power the synchroniser up with the rest, so the flip-flops start in random states, and DOUT, DVALID and DOFS float in power-down.
      - serious
      - If the header is used, the synchroniser and the EN and PRE logic stay on unswitched VDDD, the switched logic is held in reset until its supply has settled, and DOUT, DVALID and DOFS are clamped low in power-down.
-     - not built: the header is only used if standby exceeds 4.5 uA (pending)
+     - standby at every corner behind the header (row standby_current); power-up bench on the kit-cell sequencer, rows powerup_early, powerup_ready, powerup_droop and powerup_rail_drop
    * - 15
      - Standby current is judged without the clock tree and port buffers that place and route adds, each of which toggles at 16 MHz in power-down.
      - serious
      - The standby bench takes its sequencer from the routed netlist with estimated clock-net loads. Until the flow exists it carries two kit inverters and 40 fF on CLK as an estimate.
      - standby (estimate now); routed netlist with the flow (pending)
+
+3. Findings on the first cut
+============================
+
+The first converter on transistors was reviewed when it landed. The table below lists each finding with the change that answers it and the test or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - CI failed on a slower machine of the same kind: the offset bench passed its 30-minute time-out after more than 30 CPU-minutes, where 11.6 had been measured, and each convert corner took 27 to 28 CPU-minutes. A machine with two cores would have needed about 100 minutes.
+     - fatal
+     - Every bench has a time-out of at least three times its measured run. .ci/run prints the CPU time of each sign-off run and their sum. The macro testbenches use the KLU solver and a 5 ns step ceiling, which cut a wake run from 222 to 166 CPU-seconds with every code of convert (four corners) and offset (tt) unchanged. reltol stays at 1e-4, because 1e-3 moved an offset code.
+     - .ci/run (CPU sum and wall time); convert and offset codes against the first cut (doc/failures/ci-time-out.md)
+   * - 17
+     - The comparator bench fed the preamplifier from an ideal 10 uA source. With the real bias cell the tail spans 37 to 105 uA, giving a pole of 165 MHz and noise of 0.205 LSB at ff_hot, a gain of 3.3 and a decision time of 5.58 ns at ss_hot, and a pair near triode at ff, 1.08 V and 125 C.
+     - serious
+     - Every preamplifier current is a multiple of one reference current set by VCM over matched rppd units through a small compensated loop, so the load drop is a fixed fraction of VREFH at every corner. PMOS bleed sources from the same reference carry three quarters of each branch current, which raises the gain above 8. The comparator bench takes NBIAS and VCM from the bias cell.
+     - comparator bench at every corner and at the crossed corners, rows comparator_pole, comparator_noise, comparator_gain, comparator_decision and comparator_loop_margin; comparator_offset with 20 seeds
+   * - 18
+     - The wake check compared the first code with the last of three codes of the same run, so three codes of 0 passed with first_code_us = 1.47.
+     - serious
+     - The steady code is the last code, at least three frames after the first correct one, and must lie within 30 LSB of the ideal code. The first code is the one from which on every code lies within 2 LSB of the steady code. PD is released just after a rising CLK edge.
+     - wake at every corner (row wake); tests/test_wake_codes.py with stuck, wrong and late codes that must fail
