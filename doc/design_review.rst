@@ -99,7 +99,7 @@ A second reading of the plan found the cases below. Cases 11 to 13 are covered b
    * - 14
      - The fallback PMOS header would power the synchroniser up with the rest, so the flip-flops start in random states, and DOUT, DVALID and DOFS float in power-down.
      - serious
-     - If the header is used, the synchroniser and the EN and PRE logic stay on unswitched VDDD, the switched logic is held in reset until its supply has settled, and DOUT, DVALID and DOFS are clamped low in power-down.
+     - The header is used (standby was 7.48 uA at ff_hot without it). The always-on cell almsar_aon on unswitched VDDD takes PD, drives EN, AMP_EN and the header gate, senses the switched rail, and holds the sequencer through its pd input until READY is taken at a rising CLK edge by its one flip-flop, whose clock is gated off in power-down. 53 clamps hold every sequencer output, DOUT, DVALID and DOFS among them, low until then. See doc/sequencer.md, section 5.
      - standby at every corner behind the header (row standby_current); power-up bench on the kit-cell sequencer, rows powerup_early, powerup_ready, powerup_droop and powerup_rail_drop
    * - 15
      - Standby current is judged without the clock tree and port buffers that place and route adds, each of which toggles at 16 MHz in power-down.
@@ -134,5 +134,5 @@ The first converter on transistors was reviewed when it landed. The table below 
    * - 18
      - The wake check compared the first code with the last of three codes of the same run, so three codes of 0 passed with first_code_us = 1.47.
      - serious
-     - The steady code is the last code, at least three frames after the first correct one, and must lie within 30 LSB of the ideal code. The first code is the one from which on every code lies within 2 LSB of the steady code. PD is released just after a rising CLK edge.
+     - The steady code is the last code, at least three frames after the first correct one, and must lie within 30 LSB of the ideal code. The first code is the one from which on every code lies within 2 LSB of the steady code. The wake testbench releases PD just after a rising CLK edge (1.562 us at tt). Behind the header the latest release comes when READY arrives just after an edge, which doc/sequencer.md counts as 1.616 us at ss_hot.
      - wake at every corner (row wake); tests/test_wake_codes.py with stuck, wrong and late codes that must fail
