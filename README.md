@@ -12,13 +12,15 @@ The blocks and their main signals are shown below.
               VREFH VREFL                          VDDA
                  |    |                              |
  VIN --+---[32 input switches, gate VBOOST]---+   bias: constant-gm core, start-up,
-       |                                      |   EN, PRE, VCM divider
+       |                                      |   PRE, VCM divider
    sampler (VIN) -> VBOOST   sampler (VCM) -> VBTOP      | NBIAS        | VCM
                                               v          v              v
    almsar_seq --UP[35:0], TRACK, TOP--> cdac_drive --> cdac_array --TOPM--> preamp --> latch
-   (16 CLK      --OFS------------------> offset drive -> replica  --TOPR-->             |
-    a code)  <------------------------------------------------------------- CMP --------+
-       |--> DOUT[9:0], DVALID, DOFS
+   (on VDDS,    --OFS------------------> offset drive -> replica  --TOPR-->             |
+    16 CLK a code) <--------------------------------------------------------- CMP ------+
+       |--> DOUT[9:0], DVALID, DOFS (clamped low until READY)
+   almsar_aon (on VDDD): PD -> EN, AMP_EN, header gate HG, READY at a CLK edge -> pd of almsar_seq
+   header: VDDD -> VDDS, gate HG
 ```
 
 The files are listed below. Each analog block is one subcircuit in its own file.
@@ -28,7 +30,8 @@ The files are listed below. Each analog block is one subcircuit in its own file.
 | spice/bias.spice | constant-gm bias with start-up, power-down and VCM precharge, 20 uA VCM divider |
 | spice/sampler.spice | bootstrapped gate driver with cascoded pull-down (two instances) |
 | spice/cdac_drive.spice | element drivers, input switches, VCM and VREFL switches, sampler delay |
-| spice/cdac_array.spice | main and replica arrays of 64 units of 25.6 fF, bridge 25.81 fF, dummies |
+| spice/cdac_array.spice | main and replica arrays of 64 units each, bridges sized from the extracted layout, dummies |
+| layout/cdac_array.py | KLayout script that draws the array from the kit's cmim cells (make layout) |
 | spice/preamp.spice | resistively loaded NMOS pair with PMOS bleed sources, currents set by VCM over rppd load units |
 | spice/latch.spice | StrongARM latch with SR output latch |
 | spice/almsar_aon.spice | always-on control on VDDD: enables, header gate, rail-ready detector, hold and output clamps |
@@ -38,6 +41,8 @@ The files are listed below. Each analog block is one subcircuit in its own file.
 | spice/sequencer_cosim.spice | sequencer RTL in d_cosim with logic bridges |
 | benches/ | ngspice testbenches |
 | scripts/ | measurement scripts of the testbenches |
+| signoff/almsar.toml, signoff/cdac_array.toml | sign-off configurations of the converter and of the drawn array |
+| corners/ | crossed corners outside CI (make crossed, doc/corners.md) |
 
 ## 2. Pins
 
@@ -59,21 +64,21 @@ The macro has the following pins. Logic pins swing between VSSD and VDDD.
 
 ## 3. Results
 
-Every figure comes from the schematics with estimated wire loads, because no layout is extracted yet. The table below gives each row at each corner. Rows of the specification come first, then the project's own rows.
+The capacitor array is drawn, and every macro testbench (convert, wake, offset, standby, powerup) simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The table below gives each row at each corner, from the `signoff run` in one `bash .ci/run` on a clean clone of commit bb42c93, which ended SIGNOFF OPEN with every failure on the pending list. Rows of the specification come first, then the project's own rows.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.589 |
-| wake | wake.first_code_us (us) | at most 2 | 1.470 | 1.470 | 1.470 | 1.470 |
-| standby_current | standby.supply_ua (uA) | at most 5 | 1.26 | 1.09 | 1.27 | 7.59 (missed) |
-| active_current | convert.active_ua (uA) | at most 200 at tt | 131.3 | 103.2 | 118.7 | 173.4 |
-| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.186 | | | |
+| conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.475 |
+| wake | wake.first_code_us (us) | at most 2 | 1.562 | 1.562 | 1.562 | 1.562 |
+| standby_current | standby.supply_ua (uA) | at most 5 | 0.019 | 0.0008 | 0.097 | 1.84 |
+| active_current | convert.active_ua (uA) | at most 200 at tt | 132.0 | 104.0 | 126.4 | 174.2 |
+| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.020 | | | |
 | bias_startup | bias.powerup_us (us) | at most 1 | 0.040 | 0.043 | 0.069 | 0.041 |
 | bias_loop | bias.loop_gain | at most 0.8 | 0.528 | 0.537 | 0.545 | 0.538 |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
 | dnl, sndr, inl_corrected, model_agreement, logic_bench, flow rows | | | not built | | | |
-| bridge_min | convert.bridge_min_v (V) | at least -0.05 | -0.026 | -0.021 | -0.022 | -0.043 |
-| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.15 | 0.27 | 0.31 | 0.07 |
+| bridge_min | convert.bridge_min_v (V) | at least -0.05 | -0.034 | -0.033 | -0.032 | -0.037 |
+| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.15 | 0.26 | 0.28 | 0.08 |
 | bias_vcm | bias.vcm_error_mv (mV) | at most 10 | 0.001 | 0.001 | 0.001 | 0.001 |
 | sampler_stress | sampler.stress_v (V) | at most 1.65 | 1.423 | 1.445 | 1.376 | 1.500 |
 | sampler_drive | sampler.boost_vdda | at least 0.85 | 0.906 | 0.910 | 0.910 | 0.891 |
@@ -82,29 +87,46 @@ Every figure comes from the schematics with estimated wire loads, because no lay
 | comparator_noise | comparator.noise_lsb (LSB, estimate from .noise) | at most 0.17 | 0.101 | 0.077 | 0.139 | 0.142 |
 | comparator_gain | comparator.gain | at least 8 | 11.67 | 13.31 | 8.72 | 9.68 |
 | comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.72 | 1.45 | 1.27 | 0.49 |
-| comparator_loop_margin | comparator.loop_margin_deg (deg) | at least 45 | 58.7 | 58.3 | 66.9 | 60.6 |
+| comparator_loop_margin | comparator.loop_margin_deg (deg) | at least 45 | 58.6 | 58.2 | 66.8 | 60.6 |
 | comparator_offset | comparator_offset.abs_offset_lsb (LSB), worst of 20 seeds | at most 25 at tt | 4.11 | | | |
-| offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 15.56, 15.75 | | | |
+| powerup_early | powerup.early_outputs | 0 | 0 | 0 | 0 | 0 |
+| powerup_ready | powerup.ready_to_release_ns (ns) | at least 0 | 34.9 | 24.4 | 26.6 | 41.8 |
+| powerup_droop | powerup.vddd_droop_mv (mV) | at most 12 | 6.96 | 4.89 | 4.50 | 7.51 |
+| powerup_rail_drop | powerup.rail_drop_mv (mV) | at most 60 | 34.9 | 24.4 | 29.2 | 51.3 |
+| offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 16.37, 16.39 | | | |
 | offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
 | offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
 
-All figures come from one `signoff run signoff/almsar.toml` in `bash .ci/run` on a clean clone, which ended SIGNOFF OPEN, except those that the present preamplifier changes. These come from `signoff sim` runs on it: the comparator rows (doc/comparator.md, sections 4 and 6), the offset rows at tt, conversion, active_current and bridge_min at tt, ss_cold and ff_hot, standby_current at ss_cold and ff_hot, and wake and wake_vcm at every corner. The ss_hot column of conversion, active_current and bridge_min and the tt and ss_hot columns of standby_current were simulated with the previous preamplifier. The active current is judged at tt only, and the other corners are those that the same run printed. The planted start-up fault (tests/faults/bias_startup_gate_vssa.patch) raises powerup_us to 5 us at ss_cold in the same run and is caught.
+The drawn array has its own configuration, signoff/cdac_array.toml, which the same CI run judged as follows (DRC, LVS and rows on the extracted array).
 
-One convert run at tt (14 frames, 14.85 us) took 10.0 CPU-minutes on one ngspice thread, the offset run 11.6, a wake run 2.8 and a standby run 2.5. The whole CI took 16.5 minutes of wall time on 8 cores.
+| Row or check | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| array_dnl | array.dnl_lsb (LSB), no mismatch | at most 0.9 | 0.106 | 0.233 | 0.233 | 0.174 |
+| array_dnl_mismatch | array.dnl_lsb (LSB), worst of 20 seeds | at most 0.9 at tt | 0.372 | | | |
+| array_coupling | array.coupling_ff (fF) | at most 0.03 | 0.015 | | | |
+| drc, lvs | kit DRC deck, Magic and netgen | no error, match | pass | | | |
+
+The array measures 11898 um2. Its extracted figures and floorplan are in doc/cdac.md.
+
+The active current is judged at tt only, and the other corners are those that the same run printed. The same run caught four planted faults: the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset), the preamplifier loop without its compensation capacitor (comparator_loop_margin), and the BRGM top-plate strap left out of the layout (lvs of cdac_array). The fifth, the hold released without waiting for READY (powerup_ready), was not counted as caught, because its faulted run at ss_cold stopped with 'timestep too small'. It stands in signoff/pending. The block testbenches were also run at eight crossed corners outside CI (doc/corners.md).
+
+The sign-off runs of that CI took 205.1 CPU-minutes in all (189.4 for signoff/almsar.toml, 15.7 for signoff/cdac_array.toml), and the whole CI 42.5 minutes of wall time on 8 cores. The sign-off of the first cut took 125.6 CPU-minutes on the same machine, so the sum has grown although the macro testbenches now run on the KLU solver with a 5 ns step ceiling (doc/failures/ci-time-out.md). Single runs at tt on one ngspice thread took about 18 CPU-minutes for convert, 22 for offset, 6 for wake, 4 for powerup and 3 for standby. The header, the always-on cell and the drawn array added about 25 % more time points and 40 % more work a point to every macro testbench (wake at tt, 358 against 211 CPU-seconds before them), and the new power-up testbench, the mismatch runs and the four new planted faults add the rest. A machine with two cores would need about 105 minutes for the sign-off alone, and a slower one would pass CI's 120 minutes, so the cost must come down before more is added.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
-The sequencer maps to 35 flip-flops (sg13g2_dfrbpq_1) and 143 other cells, two sg13g2_lgcp_1 clock gates among them, with no other latch (`make synth`, typical Liberty).
+The sequencer maps to 35 flip-flops (sg13g2_dfrbpq_1) and 143 other cells, two sg13g2_lgcp_1 clock gates among them, with no other latch (`make synth`, typical Liberty). In conversion it draws 14.5 uA from its switched rail at tt (seq_convert, one `signoff sim` at tt, which CI does not run because no row holds it).
+
+![Drawn capacitor array](doc/cdac_array.png)
 
 ## 4. Tools and set-up
 
 The project needs the sign-off command `signoff`, which runs the testbenches at the corners of signoff/almsar.limits.toml and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3 with pytest, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
 
-On a fresh machine, one conversion run at the typical corner (eight levels and six upper-segment edges, about 10 CPU-minutes) is
+On a fresh machine, one conversion run at the typical corner (eight levels and six upper-segment edges) is
 
     make convert-tt
 
-and the whole CI (build, tests, sign-off, pending list) is
+It exits 0 when signoff judges the row conversion_tt met, and non-zero otherwise. It took 18 CPU-minutes on one ngspice thread on the development machine (the merged design, with the drawn array and the header), and machines of this kind differ two to three times in speed. The whole CI (build, tests, sign-off, pending list) is
 
     bash .ci/run
 
@@ -112,6 +134,8 @@ The project's own tests (measurement scripts, RTL testbenches on the RTL and on 
 
     make test
 
+The drawn array (build/layout/cdac_array.gds and doc/cdac_array.png) is written by `make layout`, which `make all` includes. The block testbenches at crossed corners run with `make crossed` outside CI (about one CPU-hour), and their results are in doc/corners.md.
+
 ## 5. Status
 
-The whole converter converts at every corner on transistors, and the model, the linearity testbench, the drawn array, the sequencer flow and the datasheet are not built yet. The design review and its coverage are in doc/design_review.rst, and each design failure met so far has a short note in doc/failures/.
+The whole converter converts at every corner on transistors, with the capacitor array drawn and simulated from its extraction, and the sequencer behind its header. The real-number model, the linearity testbench, the logic bench around the model, the sequencer flow and the datasheet are not built yet. The design review and its coverage are in doc/design_review.rst, and each design failure met so far has a short note in doc/failures/.
