@@ -27,3 +27,7 @@ The adopted settings were then run on convert at all four corners and offset at 
 
 - reltol=1e-3 with the 5 ns step ran convert at tt with the same codes, but moved the offset code of level 0.0442 with the test offset from 61 to 60, so offset.shift_min_lsb fell from 16 to 15.
 - The XSPICE option xtrtol=7 restores the usual truncation-error tolerance, which ngspice otherwise lowers to 1 when a circuit holds 'A' devices. Together with KLU and the 5 ns step it cut convert to about 260 CPU-seconds at tt, but changed six codes at ff_hot (residual 0.665 against 0.651 LSB), moved the same offset code, and stopped at ss_cold with 'timestep too small'.
+
+## Cost after the header, the always-on cell and the drawn array
+
+The first CI run with the power-gated sequencer, the new preamplifier bias and the extracted array took 205.1 CPU-minutes for both sign-off runs, against 125.6 for the first cut on the same machine (`signoff run signoff/almsar.toml` of commit aef6440, timed with /usr/bin/time while other simulations shared the machine). A wake run at tt took 358 CPU-seconds with 16965 time points, against 211 seconds and 13584 points before the merge, and the same run with the array schematic in place of its extraction took 381 seconds, so the extraction is not the cause. Replacing the new preamplifier by the old one gave 343 seconds. The extra time points and the larger matrix come with the header, the always-on cell and its 53 clamps. This is not fixed yet.
