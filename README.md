@@ -64,7 +64,7 @@ The macro has the following pins. Logic pins swing between VSSD and VDDD.
 
 ## 3. Results
 
-The capacitor array is drawn, and every macro testbench (convert, wake, offset, standby, powerup) simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The table below gives each row at each corner, from the `signoff run` in one `bash .ci/run` on a clean clone of commit bb42c93, which ended SIGNOFF OPEN with every failure on the pending list. Rows of the specification come first, then the project's own rows.
+The capacitor array is drawn, and every macro testbench (convert, wake, offset, standby, powerup) simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The table below gives each row at each corner, from the `signoff run` in `bash .ci/run` on a clean clone of commit 0984c53, which exited 0 with SIGNOFF OPEN for the converter (every failure on the pending list) and SIGNOFF PASS for the drawn array. An earlier CI run of commit bb42c93 printed the same figures. Rows of the specification come first, then the project's own rows.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The array measures 11898 um2. Its extracted figures and floorplan are in doc/cda
 
 The active current is judged at tt only, and the other corners are those that the same run printed. The same run caught four planted faults: the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset), the preamplifier loop without its compensation capacitor (comparator_loop_margin), and the BRGM top-plate strap left out of the layout (lvs of cdac_array). The fifth, the hold released without waiting for READY (powerup_ready), was not counted as caught, because its faulted run at ss_cold stopped with 'timestep too small'. It stands in signoff/pending. The block testbenches were also run at eight crossed corners outside CI (doc/corners.md).
 
-The sign-off runs of that CI took 205.1 CPU-minutes in all (189.4 for signoff/almsar.toml, 15.7 for signoff/cdac_array.toml), and the whole CI 42.5 minutes of wall time on 8 cores. The sign-off of the first cut took 125.6 CPU-minutes on the same machine, so the sum has grown although the macro testbenches now run on the KLU solver with a 5 ns step ceiling (doc/failures/ci-time-out.md). Single runs at tt on one ngspice thread took about 18 CPU-minutes for convert, 22 for offset, 6 for wake, 4 for powerup and 3 for standby. The header, the always-on cell and the drawn array added about 25 % more time points and 40 % more work a point to every macro testbench (wake at tt, 358 against 211 CPU-seconds before them), and the new power-up testbench, the mismatch runs and the four new planted faults add the rest. A machine with two cores would need about 105 minutes for the sign-off alone, and a slower one would exceed CI's 120 minutes, so the cost must come down before more is added.
+The sign-off runs of that CI took 197.5 CPU-minutes in all (182.1 for signoff/almsar.toml, 15.4 for signoff/cdac_array.toml), and the whole CI 41.7 minutes of wall time on 8 cores. The sign-off of the first cut took 125.6 CPU-minutes on the same machine, so the sum has grown although the macro testbenches now run on the KLU solver with a 5 ns step ceiling (doc/failures/ci-time-out.md). Single runs at tt on one ngspice thread took about 18 CPU-minutes for convert, 22 for offset, 6 for wake, 4 for powerup and 3 for standby. The header, the always-on cell and the drawn array added about 25 % more time points and 40 % more work a point to every macro testbench (wake at tt, 358 against 211 CPU-seconds before them), and the new power-up testbench, the mismatch runs and the four new planted faults add the rest. A machine with two cores would need about 100 minutes for the sign-off alone, and a slower one would exceed CI's 120 minutes, so the cost must come down before more is added.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

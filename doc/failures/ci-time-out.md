@@ -30,4 +30,4 @@ The adopted settings were then run on convert at all four corners and offset at 
 
 ## Cost after the header, the always-on cell and the drawn array
 
-The first CI run with the power-gated sequencer, the new preamplifier bias and the extracted array took 205.1 CPU-minutes for both sign-off runs, against 125.6 for the first cut on the same machine (`signoff run signoff/almsar.toml` of commit aef6440, timed with /usr/bin/time while other simulations shared the machine). A wake run at tt took 358 CPU-seconds with 16965 time points, against 211 seconds and 13584 points before the merge, and the same run with the array schematic in place of its extraction took 381 seconds, so the extraction is not the cause. Replacing the new preamplifier by the old one gave 343 seconds. The extra time points and the larger matrix come with the header, the always-on cell and its 53 clamps. This is not fixed yet.
+The first CI run with the power-gated sequencer, the new preamplifier bias and the extracted array took 205.1 CPU-minutes for both sign-off runs (197.5 in a second run of the same design), against 125.6 for the first cut on the same machine (`signoff run signoff/almsar.toml` of commit aef6440, timed with /usr/bin/time while other simulations shared the machine). A wake run at tt took 358 CPU-seconds with 16965 time points, against 211 seconds and 13584 points before the merge, and the same run with the array schematic in place of its extraction took 381 seconds, so the extraction is not the cause. Replacing the new preamplifier by the old one gave 343 seconds. The extra time points and the larger matrix come with the header, the always-on cell and its 53 clamps. This is not fixed yet.
