@@ -67,19 +67,17 @@ def test_first_code_wrong_takes_the_second(tmp_path):
     assert figures(run(data).stdout)["first_code_us"] == pytest.approx(2.47, abs=0.002)
 
 
+def first_code_us(tmp_path, name, codes):
+    data = tmp_path / f"{name}.dat"
+    write_wake(data, 0.3e-6, codes)
+    return figures(run(data).stdout)["first_code_us"]
+
+
 def test_tolerance_is_two_codes_either_side(tmp_path):
-    low = tmp_path / "low.dat"
-    write_wake(low, 0.3e-6, [427, 429, 429, 429, 429])
-    high = tmp_path / "high.dat"
-    write_wake(high, 0.3e-6, [432, 429, 429, 429, 429])
-    assert figures(run(low).stdout)["first_code_us"] == pytest.approx(1.47, abs=0.002)
-    assert figures(run(high).stdout)["first_code_us"] == pytest.approx(2.47, abs=0.002)
-    high_first = tmp_path / "high_first.dat"
-    write_wake(high_first, 0.3e-6, [431, 429, 429, 429, 429])
-    low_first = tmp_path / "low_first.dat"
-    write_wake(low_first, 0.3e-6, [426, 429, 429, 429, 429])
-    assert figures(run(high_first).stdout)["first_code_us"] == pytest.approx(1.47, abs=0.002)
-    assert figures(run(low_first).stdout)["first_code_us"] == pytest.approx(2.47, abs=0.002)
+    assert first_code_us(tmp_path, "low", [427, 429, 429, 429, 429]) == pytest.approx(1.47, abs=0.002)
+    assert first_code_us(tmp_path, "high", [432, 429, 429, 429, 429]) == pytest.approx(2.47, abs=0.002)
+    assert first_code_us(tmp_path, "high_first", [431, 429, 429, 429, 429]) == pytest.approx(1.47, abs=0.002)
+    assert first_code_us(tmp_path, "low_first", [426, 429, 429, 429, 429]) == pytest.approx(2.47, abs=0.002)
 
 
 def test_a_later_excursion_moves_the_first_code(tmp_path):
