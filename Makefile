@@ -109,7 +109,7 @@ convert-tt: all
 # -----------------------------------------------------------------------------
 CROSSED_CORNERS := ss_cold_hv ff_hot_lv ff_cold ff_cold_lv \
                    tt_passive_wcs tt_passive_bcs ss_hot_passive_bcs ff_hot_passive_wcs
-CROSSED_BENCHES := bias sampler comparator powerup array
+CROSSED_BENCHES := bias sampler comparator aon powerup array
 CROSSED_RUNS    := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),$(BUILD)/crossed/$(bench).$(corner).log))
 crossed_config   = $(if $(filter array,$(1)),corners/crossed_array.toml,corners/crossed.toml)
 

@@ -84,7 +84,9 @@ XCORE  vdda 0 vrefh vrefl vin en pre amp_en track top clkc
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+* KLU gave the same weights to the last digit as the Sparse 1.3 solver at tt,
+* with 9 % less CPU time.
+.option method=gear reltol=1e-4 klu
 .tran 0.5n 0.92u
 
 .control

@@ -96,7 +96,8 @@ Cdofs   dofs   0 5f
 * at 95 % of VDDD. The droop of VDDD is taken while the header turns on, the
 * drop of the switched rail while the sequencer runs, and the running current
 * over the last eight cycles, after release and before the first conversion.
-.option method=gear reltol=1e-4
+* The KLU solver suits the large sparse matrix of the kit-cell sequencer.
+.option method=gear reltol=1e-4 klu
 .csparam half = {vdd/2}
 .csparam settled = {0.95*vdd}
 .csparam early = {0.25*vdd}

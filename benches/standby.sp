@@ -42,7 +42,8 @@ XDUT   vdda 0 vddd 0 vrefh vrefl vin clk rst_n pd ofs_en
 * that the header's leakage at full drain voltage is measured, which bounds
 * the current at the rail's balance from above. Measures are control
 * commands, so that batch ngspice runs the transient once.
-.option method=gear reltol=1e-4
+* The KLU solver suits the large sparse matrix of the kit-cell sequencer.
+.option method=gear reltol=1e-4 klu
 .tran 0.5n 1.02u uic
 
 .control

@@ -58,14 +58,20 @@ XMTN   READY  RDB   VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.3u  as=0.102p ad=0.102p 
 * Ready taken at a rising CLK edge
 * --------------------------------------------------------------------------
 * The hold ends just after a rising edge, so the release edge and the frame
-* timing do not depend on how fast the rail comes up. CLK is gated by ENI, so
-* no node of the flip-flop moves in power-down.
-XMKP1  CKB    CLK   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMKP2  CKB    ENI   VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMKN1  CKB    ENI   KN    VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; ENI on top, so KN alone follows CLK
-XMKN2  KN     CLK   VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMKIP  CKG    CKB   VDDD  VDDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMKIN  CKG    CKB   VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+* timing do not depend on how fast the rail comes up. CLK reaches the
+* flip-flop through a transmission gate that is open only while PD is low and
+* the ready latch is clear, G = NOR(PD, L). Otherwise CKG is held low, so no
+* node of the flip-flop moves in power-down or while the converter runs, and
+* no node on the CLK side floats.
+XMGP1  GP     PD    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMGP2  G      L     GP    VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMGN1  G      PD    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGN2  G      L     VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGBP  GB     G     VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMGBN  GB     G     VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKN   CKG    G     CLK   VSSD  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; passes CLK into about 5 fF of flip-flop gates
+XMKP   CKG    GB    CLK   VDDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMKL   CKG    GB    VSSD  VSSD  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; holds CKG low while the gate is shut
 
 * True single-phase flip-flop, QB = not READY after each rising edge of CKG
 XMT1   TA     READY VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
@@ -82,14 +88,29 @@ XMQP   RQ     QB    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  
 XMQN   RQ     QB    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * --------------------------------------------------------------------------
+* Static ready latch
+* --------------------------------------------------------------------------
+* L = NOR(PD, LB) and LB = NOR(RQ, L). PD clears it, the flip-flop's RQ sets
+* it, and it holds statically from then on, while the flip-flop's clock is
+* stopped and its output node would only be held by its capacitance.
+XMLP1  LP     PD    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  ; drives four minimum gates and the PDI NAND
+XMLP2  L      LB    LP    VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMLN1  L      PD    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLN2  L      LB    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMBP1  BP     RQ    VDDD  VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMBP2  LB     L     BP    VDDD  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMBN1  LB     RQ    VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMBN2  LB     L     VSSD  VSSD  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* --------------------------------------------------------------------------
 * Hold of the switched logic
 * --------------------------------------------------------------------------
-* PDI = NAND(ENI, RQ) is the switched sequencer's power-down input and the
+* PDI = NAND(ENI, L) is the switched sequencer's power-down input and the
 * gate of every clamp.
 XMHP1  PDI    ENI   VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; drives 53 clamp gates, 0.15 pF
-XMHP2  PDI    RQ    VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMHP2  PDI    L     VDDD  VDDD  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMHN1  PDI    ENI   HN    VSSD  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMHN2  HN     RQ    VSSD  VSSD  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMHN2  HN     L     VSSD  VSSD  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * --------------------------------------------------------------------------
 * Clamps of the analog controls

@@ -99,13 +99,17 @@ Aout_dofs   [dofs_d]    [DOFS]    to_analog
 * Models
 * -----------------------------------------------------------------------------
 * XSPICE defaults every bridge and cosimulation delay to 1 ns, so each one is
-* set here.
+* set here. The sequencer's outputs leave the cosimulation 50 ps after the
+* clock edge, still faster than a kit flip-flop. Icarus cannot step back, and
+* when the analog step that takes a clock edge ends more than this delay after
+* the output, the step is cut back behind the time that Icarus has reached;
+* with 10 ps that stopped runs with a time reversal.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model invert d_inverter rise_delay=10p fall_delay=10p
 .model take_falling d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=1
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=100p t_fall=100p
-.model sequencer_rtl d_cosim simulation="ivlng" delay=10p
+.model sequencer_rtl d_cosim simulation="ivlng" delay=50p
 + sim_args=["$ROOT/build/rtl/almsar_seq.vvp"]
 
 .ends almsar_seq_rtl

@@ -24,6 +24,7 @@ The locked corners move process, supply, temperature and the passives together (
 | bias | bias |
 | sampler | sampler |
 | preamp, latch | comparator |
+| almsar_aon, header | aon |
 | header, almsar_aon, almsar_seq in kit cells | powerup |
 | cdac_drive, cdac_array (extracted) | array |
 
@@ -46,6 +47,8 @@ The table below gives each row's figure at each crossed corner, from one `make c
 | comparator_gain | at least 8 | 15.3 | 8.59 | 14.9 | 12.9 | 11.9 | 11.5 | 8.48 | 10 |
 | comparator_decision | at most 5 ns | 0.679 | 0.733 | 0.45 | 0.775 | 0.739 | 0.694 | 1.19 | 0.524 |
 | comparator_loop_margin | at least 45 deg | 55.5 | 62.5 | 50.2 | 52.7 | 59.6 | 57.6 | 65.1 | 62.6 |
+| aon_hold | at least 0 ns | 31.6 | 39.3 | 41.7 | 38.2 | 31.5 | 38.6 | 35.1 | 36.2 |
+| aon_clock_stopped | at most 0.12 V | 0.002 | 0.0025 | 0.0018 | 0.0021 | 0.0022 | 0.0023 | 0.003 | 0.0024 |
 | powerup_early | 0 | stopped | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | powerup_ready | at least 0 ns | stopped | 39 | 41.9 | 38.4 | 30.8 | 38.8 | 35.2 | 35 |
 | powerup_droop | at most 12 mV | stopped | 5.12 | 10.4 | 7.07 | 6.37 | 7.49 | 5.34 | 6.96 |

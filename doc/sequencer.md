@@ -71,12 +71,12 @@ The sequencer runs on a switched rail (VDDS) behind a PMOS header in the analog 
 
 | Domain | Supply | Contents |
 |---|---|---|
-| always-on | VDDD | almsar_aon: PD input, EN, AMP_EN, header gate, rail-ready detector, ready delay, flip-flop taking READY at a CLK edge, hold PDI, 53 output clamps |
+| always-on | VDDD | almsar_aon: PD input, EN, AMP_EN, header gate, rail-ready detector, ready delay, flip-flop taking READY at a CLK edge, static ready latch, hold PDI, 53 output clamps |
 | header | VDDD to VDDS | header (spice/header.spice): PMOS 100/0.3 um, 0.3 pF Miller capacitor, 1 pF MOS decoupling |
 | switched | VDDS | almsar_seq in kit cells, the CLK buffer and clock tree, the decap fill |
 | analog | VDDA | almsar_core |
 
-The only flip-flop on VDDD is the one that takes READY (section 5.1), and its clock is gated off in power-down. The switched sequencer is unchanged. Its pd input is driven by PDI, its own en and amp_en outputs are left open, and almsar_aon drives EN and AMP_EN directly from PD.
+The only flip-flop on VDDD is the one that takes READY (section 5.1). Its clock is gated off in power-down and again once it has taken READY, so it is clocked only during a wake-up. The switched sequencer is unchanged. Its pd input is driven by PDI, its own en and amp_en outputs are left open, and almsar_aon drives EN and AMP_EN directly from PD.
 
 ### 5.1 Always-on cell
 
@@ -88,14 +88,16 @@ The signals of almsar_aon are listed below.
 | HG | header gate, VDDD in power-down, pulled down through 30 kOhm when PD falls |
 | RB, RDY0 | rail-ready latch, set when VDDS is within about one PMOS threshold of VDDD, cleared by PD |
 | READY | RDY0 behind an RC delay of 80 kOhm and 0.2 pF |
-| CKG | CLK gated by PD low, static in power-down |
+| G, GB | G = NOR(PD, L), high only during a wake-up until READY is taken |
+| CKG | CLK through a transmission gate open while G is high, held low by an NMOS otherwise |
 | QB, RQ | READY taken at the rising edge of CKG by a true single-phase flip-flop, QB set in power-down |
-| PDI | NAND of PD low and RQ, the pd input of almsar_seq and the gate of every clamp |
+| L, LB | static latch L = NOR(PD, LB), LB = NOR(RQ, L): set by RQ, cleared by PD |
+| PDI | NAND of PD low and L, the pd input of almsar_seq and the gate of every clamp |
 | clamps | NMOS 1/0.13 um from each of TRACK, TOP, CLKC, PRE, OFS, UP[35:0], DOUT[9:0], DVALID and DOFS to VSSD, on while PDI is high |
 
 The header gate falls through a resistor onto the header's gate and Miller capacitance, so VDDS rises at about HG/R over 0.3 pF, some 50 mV/ns, whatever decoupling the flow adds. The detector's latch node RB is pulled high in power-down and pulled down by a 1 uA NMOS when PD falls, against a PMOS gated by VDDS. Once RDY0 rises it turns the sensing path off, so a droop of the running rail cannot clear READY. The RC delay covers the last part of the rail's rise, because the detector fires below 95 % of VDDD.
 
-READY is taken at the next rising CLK edge, so the hold ends just after a rising edge at every corner and the release edge does not depend on how fast the rail comes up. The flip-flop is the only clocked element on VDDD. Its clock is CLK gated by PD low in a NAND whose CLK transistors cannot move the output while PD is high, so no clock pin toggles on VDDD in power-down.
+READY is taken at the next rising CLK edge, so the hold ends just after a rising edge at every corner and the release edge does not depend on how fast the rail comes up. The flip-flop is the only clocked element on VDDD. RQ sets the static latch L, which ends the hold and shuts the transmission gate, so CKG is pulled low a few gate delays after the edge that took READY and stays low until the next wake-up. The flip-flop's output is then held only by its capacitance, which no longer matters, because L holds the state statically. No node of the always-on cell moves while the converter runs, and no node on the CLK side of the gate floats. The always-on bench (benches/aon.sp, rows aon_hold and aon_clock_stopped) runs two wake-ups of the cell and the header with 6.3 pF on the rail and checks both.
 
 While PDI is high the sequencer's flip-flops are cleared through pd as its rail comes up, and the clamps hold every output that leaves the switched domain low, so the analog receivers and the output pins see a defined low while the rail is off or rising. When PDI falls, the release synchroniser inside almsar_seq lets go at the second rising CLK edge, exactly as it did after PD before. PRE follows pd and rises with the end of the hold.
 
@@ -103,7 +105,7 @@ While PDI is high the sequencer's flip-flops are cleared through pd as its rail 
 
 PD high turns EN and AMP_EN off and raises PDI within a few nanoseconds, which clears the sequencer while its rail is still up. HG then turns the header off, the rail leaks towards the point where the header's leakage meets that of the cells, and the clamps hold the sequencer's outputs low. The entry into power-down while the sequencer runs is checked in the RTL testbench only, and no transistor bench covers it yet.
 
-In power-down the CLK, RST_N and OFS_EN pins still reach input gates of the switched domain, and CMP from the latch reaches one input. With the rail near 0 V these gates cannot switch their outputs, so they draw no current from VDDD. CLK also reaches the gating NAND of the always-on flip-flop, whose output PD holds high through a parallel PMOS, while the node between its NMOS is only pulled towards VSSD. The charge of these gate loads comes from the clock driver outside the macro, and no node on VDDD switches.
+In power-down the CLK, RST_N and OFS_EN pins still reach input gates of the switched domain, and CMP from the latch reaches one input. With the rail near 0 V these gates cannot switch their outputs, so they draw no current from VDDD. CLK also reaches the transmission gate of the always-on flip-flop, which is shut, while the NMOS behind it holds CKG low. The charge of these gate loads comes from the clock driver outside the macro, and no node on VDDD switches.
 
 The standby bench (`signoff sim signoff/almsar.toml standby --corner C`) gives the currents below. It starts the rail at 0 V, where the header leaks most, and the rail stays below 0.13 V over the run.
 
@@ -146,7 +148,7 @@ The following points must hold when the sequencer goes through the OpenROAD flow
 
 The RTL is simulated in Icarus with rtl/sg13g2_cells.sv, which models the kit's clock gate and is left out of synthesis. Synthesis reads the cell from the kit's Liberty file.
 
-The cosimulation view, almsar_seq_rtl in spice/sequencer_cosim.spice, runs the compiled RTL in ngspice through d_cosim with Icarus. The shim takes the top-level ports in declaration order, inputs first, and carries at most 32 bits in one port, so it runs the wrapper almsar_seq_cosim, which has one scalar port for every pin of the subcircuit in the same order. Inputs pass through adc_bridges with the threshold at vdd/2, and outputs through dac_bridges with 100 ps edges. Every bridge and cosimulation delay is set explicitly, because XSPICE defaults them to 1 ns. The pd input is taken at the next falling CLK edge by an XSPICE flip-flop that PD sets at once. PRE follows pd without the clock, and a pd edge between breakpoints stopped the run (doc/failures/cosim-time-reversal.md). Because the hold ends just after a rising edge, the release edge is the same as in the circuit, and only the start of PRE comes half a cycle late in this view. The model gives the compiled file as $ROOT/build/rtl/almsar_seq.vvp, which the sign-off tool links into the run folder from an included file as well as from the deck.
+The cosimulation view, almsar_seq_rtl in spice/sequencer_cosim.spice, runs the compiled RTL in ngspice through d_cosim with Icarus. The shim takes the top-level ports in declaration order, inputs first, and carries at most 32 bits in one port, so it runs the wrapper almsar_seq_cosim, which has one scalar port for every pin of the subcircuit in the same order. Inputs pass through adc_bridges with the threshold at vdd/2, and outputs through dac_bridges with 100 ps edges. Every bridge and cosimulation delay is set explicitly, because XSPICE defaults them to 1 ns. The outputs leave the cosimulation 50 ps after a clock edge (doc/failures/aon-clock-gate.md). The pd input is taken at the next falling CLK edge by an XSPICE flip-flop that PD sets at once. PRE follows pd without the clock, and a pd edge between breakpoints stopped the run (doc/failures/cosim-time-reversal.md). Because the hold ends just after a rising edge, the release edge is the same as in the circuit, and only the start of PRE comes half a cycle late in this view. The model gives the compiled file as $ROOT/build/rtl/almsar_seq.vvp, which the sign-off tool links into the run folder from an included file as well as from the deck.
 
 A deck that contains this view must not use .meas lines together with a run command in its control block. Batch ngspice then runs the transient twice, and the second Icarus instance in the same process finds no ports (the log shows "mismatched XSPICE/co-simulator input counts: 5/0"). Measures go in the control block after run.
 
