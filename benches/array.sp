@@ -85,9 +85,10 @@ XCORE  vdda 0 vrefh vrefl vin en pre amp_en track top clkc
 * Analysis
 * ----------------------------------------------------------------------------
 * KLU gave the same weights to the last digit as the Sparse 1.3 solver at tt,
-* with 9 % less CPU time.
+* with 9 % less CPU time. A 5 ns step ceiling in place of the 0.5 ns print
+* step moved dnl_lsb by at most 0.0075 LSB over the corners and 20 samples.
 .option method=gear reltol=1e-4 klu
-.tran 0.5n 0.92u
+.tran 0.5n 0.92u 0 5n
 
 .control
 set num_threads=1

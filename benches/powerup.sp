@@ -96,7 +96,9 @@ Cdofs   dofs   0 5f
 * at 95 % of VDDD. The droop of VDDD is taken while the header turns on, the
 * drop of the switched rail while the sequencer runs, and the running current
 * over the last eight cycles, after release and before the first conversion.
-* The KLU solver suits the large sparse matrix of the kit-cell sequencer.
+* The KLU solver suits the large sparse matrix of the kit-cell sequencer. A
+* 5 ns step ceiling stopped the run at ss_cold with 'timestep too small', so
+* the step stays at the 0.5 ns print step.
 .option method=gear reltol=1e-4 klu
 .csparam half = {vdd/2}
 .csparam settled = {0.95*vdd}

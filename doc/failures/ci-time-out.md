@@ -31,3 +31,29 @@ The adopted settings were then run on convert at all four corners and offset at 
 ## Cost after the header, the always-on cell and the drawn array
 
 The first CI run with the power-gated sequencer, the new preamplifier bias and the extracted array took 205.1 CPU-minutes for both sign-off runs (197.5 in a second run of the same design), against 125.6 for the first cut on the same machine (`signoff run signoff/almsar.toml` of commit aef6440, timed with /usr/bin/time while other simulations shared the machine). A wake run at tt took 358 CPU-seconds with 16965 time points, against 211 seconds and 13584 points before the merge, and the same run with the array schematic in place of its extraction took 381 seconds, so the extraction is not the cause. Replacing the new preamplifier by the old one gave 343 seconds. The extra time points and the larger matrix come with the header, the always-on cell and its 53 clamps. This is not fixed yet.
+
+## Where the added cost came from
+
+The wake testbench at tt was run directly with ngspice on one thread, with `rusage everything`, in variants made for this measurement only. CPU-seconds grew by about a third when a dozen other runs shared the machine (286 s alone, 390 s beside them for the same deck), so the Newton iterations compare the variants best.
+
+| Wake at tt | Newton iterations | Points accepted / rejected |
+|---|---|---|
+| as in the CI run above (ready flip-flop clocked at every CLK edge) | 72565 | 16965 / 5418 |
+| the same without the 53 clamps | 72528 | 16976 / 5374 |
+| the same with the header shorted | 72619 | 16928 / 5424 |
+| the same with the always-on cell's clock stopped after 1 us by a separate source | 61179 | 14888 / 4508 |
+| without the header and the always-on cell, the sequencer on VDDD as in the first cut | 55520 | 13848 / 4025 |
+
+The clamps and the header cost almost nothing. Most of the extra work came from the ready flip-flop and its clock gate, which switched at every CLK edge while the converter ran and made ngspice take short steps across each edge.
+
+## Second attempt: the ready clock stops once READY is taken
+
+The always-on cell now passes CLK to the ready flip-flop through a transmission gate that a static ready latch shuts (doc/sequencer.md, section 5.1). The wake testbench at tt then took 62626 iterations (15456 / 4584 points). A first version that gated the clock in a NAND stack, and the shorter steps at the edges themselves, brought back the cosimulation time reversals; the cosimulation delay is now 50 ps (doc/failures/aon-clock-gate.md). The power-up, standby and array testbenches moved to KLU: at tt the power-up run (with the cell before this change) took 219 against 242 CPU-seconds with every figure within 0.1 % (ready_to_release_ns 34.930 against 34.931), and the array run 46.5 against 51.4 CPU-seconds with the same weights and dnl_lsb = 0.1057. The planted fault aon_hold_ignores_ready now fails the row aon_hold of the always-on testbench, about 20 CPU-seconds a corner, in place of rerunning the power-up testbench at four corners.
+
+## Third attempt: xtrtol = 3
+
+With the ready clock stopped, the wake testbench at tt took 53297 iterations with xtrtol = 2 and 47779 (11254 / 3196 points) with xtrtol = 3, with the same four codes. xtrtol = 3 and the 50 ps cosimulation delay together were then run on convert at the four corners, offset at tt and wake at the four corners (`signoff sim signoff/almsar.toml convert offset wake -j 8`), against a run of convert and offset with xtrtol = 1 and 10 ps. Every one of the 56 convert codes and the 8 offset shifts is unchanged, residual_lsb is 0.475, 0.436, 0.475 and 0.475 LSB in both, active_ua moves by at most 0.011 uA, bridge_min_v by at most 0.1 mV, and the offset steps by at most 0.0023 LSB (step_spread_lsb 0.0198 against 0.0199). The wake codes are 428 at every corner and first_code_us is 1.5624 to 1.5625 us. The ff_hot convert run with xtrtol = 1 printed ten time reversals with 10 ps, and none of the runs with 50 ps did.
+
+## Step ceiling of the kit-cell testbenches
+
+The standby, power-up and array testbenches ran with ngspice's default maximum step, the 0.5 ns print step. With a 5 ns ceiling (`signoff sim` of each at the four corners, the array also with its 20 samples) standby_current moved by at most 0.0005 uA and array_dnl by at most 0.0075 LSB (0.1057 to 0.1097 at tt, the worst sample 0.3719 to 0.3761), far inside a tenth of their margins, and the array runs took 27 % less CPU time. Both testbenches keep the ceiling. The power-up testbench stopped at ss_cold with 'timestep too small' at 334.5 ns, when the sequencer leaves reset, so it keeps the 0.5 ns step.
