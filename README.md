@@ -64,21 +64,21 @@ The macro has the following pins. Logic pins swing between VSSD and VDDD.
 
 ## 3. Results
 
-The capacitor array is drawn, and every macro testbench (convert, wake, offset, standby, powerup) simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The table below gives each row at each corner, from the `signoff run` in `bash .ci/run` on a clean clone of commit 0984c53, which exited 0 with SIGNOFF OPEN for the converter (every failure on the pending list) and SIGNOFF PASS for the drawn array. An earlier CI run of commit bb42c93 printed the same figures. Rows of the specification come first, then the project's own rows.
+The capacitor array is drawn, and every macro testbench (convert, wake, offset, standby, powerup) simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The table below gives each row at each corner, from the `signoff run` in `bash .ci/run` on a clean clone of commit f08bd72, with shared/ beside it and an empty HOME, which exited 0 with SIGNOFF OPEN for the converter (every failure on the pending list) and SIGNOFF PASS for the drawn array. The CI run of the commit before it (d8ed51c), whose standby and array testbenches still took the 0.5 ns step, printed the same figures for every other row. Rows of the specification come first, then the project's own rows.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.475 |
-| wake | wake.first_code_us (us) | at most 2 | 1.562 | 1.562 | 1.562 | 1.562 |
-| standby_current | standby.supply_ua (uA) | at most 5 | 0.019 | 0.0008 | 0.097 | 1.84 |
+| wake | wake.first_code_us (us) | at most 2 | 1.5624 | 1.5624 | 1.5625 | 1.5625 |
+| standby_current | standby.supply_ua (uA) | at most 5 | 0.0187 | 0.0010 | 0.0958 | 1.840 |
 | active_current | convert.active_ua (uA) | at most 200 at tt | 132.0 | 104.0 | 126.4 | 174.2 |
-| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.020 | | | |
+| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.0199 | | | |
 | bias_startup | bias.powerup_us (us) | at most 1 | 0.040 | 0.043 | 0.069 | 0.041 |
 | bias_loop | bias.loop_gain | at most 0.8 | 0.528 | 0.537 | 0.545 | 0.538 |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | |
 | dnl, sndr, inl_corrected, model_agreement, logic_bench, flow rows | | | not built | | | |
 | bridge_min | convert.bridge_min_v (V) | at least -0.05 | -0.034 | -0.033 | -0.032 | -0.037 |
-| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.15 | 0.26 | 0.28 | 0.08 |
+| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.148 | 0.265 | 0.279 | 0.075 |
 | bias_vcm | bias.vcm_error_mv (mV) | at most 10 | 0.001 | 0.001 | 0.001 | 0.001 |
 | sampler_stress | sampler.stress_v (V) | at most 1.65 | 1.423 | 1.445 | 1.376 | 1.500 |
 | sampler_drive | sampler.boost_vdda | at least 0.85 | 0.906 | 0.910 | 0.910 | 0.891 |
@@ -89,10 +89,12 @@ The capacitor array is drawn, and every macro testbench (convert, wake, offset, 
 | comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.72 | 1.45 | 1.27 | 0.49 |
 | comparator_loop_margin | comparator.loop_margin_deg (deg) | at least 45 | 58.6 | 58.2 | 66.8 | 60.6 |
 | comparator_offset | comparator_offset.abs_offset_lsb (LSB), worst of 20 seeds | at most 25 at tt | 4.11 | | | |
+| aon_hold | aon.ready_to_hold_ns (ns) | at least 0 | 35.1 | 25.3 | 27.6 | 42.0 |
+| aon_clock_stopped | aon.ckg_after_hold_v (V) | at most 0.12 | 0.0022 | 0.0026 | 0.0030 | 0.0024 |
 | powerup_early | powerup.early_outputs | 0 | 0 | 0 | 0 | 0 |
-| powerup_ready | powerup.ready_to_release_ns (ns) | at least 0 | 34.9 | 24.4 | 26.6 | 41.8 |
-| powerup_droop | powerup.vddd_droop_mv (mV) | at most 12 | 6.96 | 4.89 | 4.50 | 7.51 |
-| powerup_rail_drop | powerup.rail_drop_mv (mV) | at most 60 | 34.9 | 24.4 | 29.2 | 51.3 |
+| powerup_ready | powerup.ready_to_release_ns (ns) | at least 0 | 35.0 | 24.6 | 26.8 | 41.8 |
+| powerup_droop | powerup.vddd_droop_mv (mV) | at most 12 | 6.87 | 4.88 | 4.50 | 7.57 |
+| powerup_rail_drop | powerup.rail_drop_mv (mV) | at most 60 | 34.9 | 24.4 | 29.2 | 51.2 |
 | offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 16.37, 16.39 | | | |
 | offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
 | offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
@@ -101,16 +103,16 @@ The drawn array has its own configuration, signoff/cdac_array.toml, which the sa
 
 | Row or check | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| array_dnl | array.dnl_lsb (LSB), no mismatch | at most 0.9 | 0.106 | 0.233 | 0.233 | 0.174 |
-| array_dnl_mismatch | array.dnl_lsb (LSB), worst of 20 seeds | at most 0.9 at tt | 0.372 | | | |
+| array_dnl | array.dnl_lsb (LSB), no mismatch | at most 0.9 | 0.110 | 0.240 | 0.241 | 0.172 |
+| array_dnl_mismatch | array.dnl_lsb (LSB), worst of 20 seeds | at most 0.9 at tt | 0.376 | | | |
 | array_coupling | array.coupling_ff (fF) | at most 0.03 | 0.015 | | | |
 | drc, lvs | kit DRC deck, Magic and netgen | no error, match | pass | | | |
 
 The array measures 11898 um2. Its extracted figures and floorplan are in doc/cdac.md.
 
-The active current is judged at tt only, and the other corners are those that the same run printed. The same run caught four planted faults: the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset), the preamplifier loop without its compensation capacitor (comparator_loop_margin), and the BRGM top-plate strap left out of the layout (lvs of cdac_array). The fifth, the hold released without waiting for READY (powerup_ready), was not counted as caught, because its faulted run at ss_cold stopped with 'timestep too small'. It stands in signoff/pending. The block testbenches were also run at eight crossed corners outside CI (doc/corners.md).
+The active current is judged at tt only, and the other corners are those that the same run printed. The same run caught all five planted faults: the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset), the preamplifier loop without its compensation capacitor (comparator_loop_margin), the hold released without waiting for the ready latch (aon_hold), and the BRGM top-plate strap left out of the layout (lvs of cdac_array). The block testbenches were also run at eight crossed corners outside CI (doc/corners.md).
 
-The sign-off runs of that CI took 197.5 CPU-minutes in all (182.1 for signoff/almsar.toml, 15.4 for signoff/cdac_array.toml), and the whole CI 41.7 minutes of wall time on 8 cores. The sign-off of the first cut took 125.6 CPU-minutes on the same machine, so the sum has grown although the macro testbenches now run on the KLU solver with a 5 ns step ceiling (doc/failures/ci-time-out.md). Single runs at tt on one ngspice thread took about 18 CPU-minutes for convert, 22 for offset, 6 for wake, 4 for powerup and 3 for standby. The header, the always-on cell and the drawn array added about 25 % more time points and 40 % more work a point to every macro testbench (wake at tt, 358 against 211 CPU-seconds before them), and the new power-up testbench, the mismatch runs and the four new planted faults add the rest. A machine with two cores would need about 100 minutes for the sign-off alone, and a slower one would exceed CI's 120 minutes, so the cost must come down before more is added.
+The sign-off runs of that CI took 153.1 CPU-minutes in all (137.6 for signoff/almsar.toml, 15.4 for signoff/cdac_array.toml), and the whole CI 26.5 minutes of wall time on 8 cores. The CI run of d8ed51c, with the same macro testbenches, took 143.6 CPU-minutes (126.6 and 17.0) and 24.8 minutes, so CPU times of the same simulations vary by about 10 % from run to run here. The sign-off of the first cut (commit aef6440) took 122.7 CPU-minutes on the same machine on the same day (125.6 in an earlier measurement), and the merged design took 197.5 CPU-minutes in CI before the ready clock was stopped and the step settings changed. The sum has come down by a quarter but is still above the first cut's, so ci_cost stays in signoff/pending with its three recorded attempts (doc/failures/ci-time-out.md): KLU with a 5 ns step ceiling, the ready clock of the always-on cell stopped once READY is taken, and xtrtol = 3 in the macro testbenches. A machine with two cores would need about 77 minutes for the sign-off at this machine's speed.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -126,7 +128,7 @@ On a fresh machine, one conversion run at the typical corner (eight levels and s
 
     make convert-tt
 
-It exits 0 when signoff judges the row conversion_tt met, and non-zero otherwise. It took 18 CPU-minutes on one ngspice thread on the development machine (the merged design, with the drawn array and the header), and machines of this kind differ two to three times in speed. The whole CI (build, tests, sign-off, pending list) is
+It exits 0 when signoff judges the row conversion_tt met, and non-zero otherwise. On the development machine it took 11.5 CPU-minutes (696 s of wall time, one ngspice thread, nothing else running, commit f08bd72), and machines of this kind differ two to three times in speed. The whole CI (build, tests, sign-off, pending list) is
 
     bash .ci/run
 

@@ -107,13 +107,13 @@ PD high turns EN and AMP_EN off and raises PDI within a few nanoseconds, which c
 
 In power-down the CLK, RST_N and OFS_EN pins still reach input gates of the switched domain, and CMP from the latch reaches one input. With the rail near 0 V these gates cannot switch their outputs, so they draw no current from VDDD. CLK also reaches the transmission gate of the always-on flip-flop, which is shut, while the NMOS behind it holds CKG low. The charge of these gate loads comes from the clock driver outside the macro, and no node on VDDD switches.
 
-The standby bench (`signoff sim signoff/almsar.toml standby --corner C`) gives the currents below. It starts the rail at 0 V, where the header leaks most, and the rail stays below 0.13 V over the run.
+The standby bench gives the currents below, from the `signoff run` in CI of commit f08bd72. It starts the rail at 0 V, where the header leaks most, and the rail stays below 0.13 V over the run.
 
 | Current (uA) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDDA and VDDD (standby_current, at most 5) | 0.018 | 0.0008 | 0.080 | 1.738 |
-| VDDD alone | 0.0068 | 0.0002 | 0.034 | 0.337 |
-| VDDA alone | 0.011 | 0.0007 | 0.046 | 1.400 |
+| VDDA and VDDD (standby_current, at most 5) | 0.0187 | 0.0010 | 0.0958 | 1.840 |
+| VDDD alone | 0.0068 | 0.0004 | 0.033 | 0.334 |
+| VDDA alone | 0.012 | 0.0007 | 0.062 | 1.506 |
 
 At ff_hot about 0.24 uA of the VDDD current is the header's own off-current (2.4 nA/um over 100 um, from a DC operating point of one 1/0.3 um device at 1.32 V drain voltage, outside the project's benches). The rest, about 0.1 uA, is the always-on cell, whose off devices are 0.3 um or more long where speed allows it. Its clamps are on with no voltage across them. The first cut, with the sequencer and its CLK buffer on VDDD, drew 6.1 uA from VDDD at ff_hot.
 
@@ -133,7 +133,7 @@ From the release the steps are those of the RTL. TRACK and TOP rise at the next 
 
 The wake time is recounted as follows. READY rises a time r after PD (35.7 to 53.8 ns). The hold ends at the first rising edge after READY, the synchroniser's first edge is the next one and it releases at the one after, and the first DVALID follows 22 cycles after release. With PD just after a rising edge, r is shorter than one cycle at every corner, so the hold ends one cycle after PD and the first DVALID comes 25 cycles (1.5625 us) after PD, one cycle later than without the header. The worst phase puts READY just after a rising edge, which gives r + 25 cycles, at most 53.8 ns + 1.5625 us = 1.616 us, and leaves 0.384 us of the 2 us limit. A hold counted in more clock cycles would have added a whole cycle for each.
 
-In convert and offset PD falls at 195 ns, so READY rises between the rising edges at 207.5 ns and 270 ns with more than 15 ns to spare on either side, the hold ends at 270 ns at every corner and the frame timing written in benches/macro_fixture.spice holds. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives first_code_us = 1.5624 us with four codes of 428 and vcm_error_mv = 0.146 mV at tt, and 1.5624 us, 428 and 0.077 mV at ff_hot (`signoff sim signoff/almsar.toml wake --corner C`, after the merge of the drawn array).
+In convert and offset PD falls at 195 ns, so READY rises between the rising edges at 207.5 ns and 270 ns with more than 15 ns to spare on either side, the hold ends at 270 ns at every corner and the frame timing written in benches/macro_fixture.spice holds. The wake bench lets PD fall 0.2 ns after a rising edge (332.7 ns) and gives first_code_us = 1.5624 us with four codes of 428 and vcm_error_mv = 0.148 mV at tt, and 1.5625 us, 428 and 0.075 mV at ff_hot (CI of commit f08bd72).
 
 ### 5.4 Notes for the flow
 
@@ -195,10 +195,11 @@ The results below were obtained on this design.
 | cosimulation, PD release and three frames, every corner | `signoff sim signoff/almsar.toml seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them (the same at tt after the pd input of the view changed, section 6) |
 | standby current of the kit-cell netlist alone on VDDD, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot |
 | current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | 14.5 uA at tt (convert_ua), CMP alternating, CLK straight onto the clock-gate pin |
-| macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.738 uA at ff_hot, 0.018 uA at tt, 0.0008 uA at ss_cold, 0.080 uA at ss_hot (section 5.2) |
+| macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.840 uA at ff_hot, 0.0187 uA at tt, 0.0010 uA at ss_cold, 0.0958 uA at ss_hot (section 5.2) |
 | power-up behind the header, kit-cell sequencer | `signoff sim signoff/almsar.toml powerup --corner C` | section 5.3 and the table below |
 | conversion with the header and always-on cell in the macro, PD at 195 ns | `signoff sim signoff/almsar.toml convert --corner tt` | residual_lsb 0.475 LSB, active_ua 113.05 uA, bridge_min_v -0.0335 V, the first frame at 895 ns as before |
-| planted fault aon_hold_ignores_ready, hold without the ready detector | `signoff sim signoff/almsar.toml powerup --corner tt` on a copy with tests/faults/aon_hold_ignores_ready.patch applied | hold ends 0.9 ns after PD, 27.2 ns before the rail is ready, 18 outputs up to 0.84 V before release; powerup_ready and powerup_early missed |
+| always-on cell and header, two wake-ups, 6.3 pF on the rail | `signoff sim signoff/almsar.toml aon --corner C` | ready_to_hold_ns 35.1 (tt), 25.3 (ss_cold), 27.6 (ss_hot), 42.0 (ff_hot); CKG at most 3.0 mV after the hold (CI of commit f08bd72) |
+| planted fault aon_hold_ignores_ready, hold without the ready latch | `signoff sim signoff/almsar.toml aon --corner ss_cold` on a copy with tests/faults/aon_hold_ignores_ready.patch applied | hold ends 1.1 ns after PD, ready_to_hold_ns -37.1, so aon_hold is missed; CI counts the fault caught. On the power-up bench at tt, with the cell before the ready latch, the same fault ended the hold 0.9 ns after PD, 27.2 ns before the rail was ready, with 18 outputs up to 0.84 V before release |
 
 The power-up bench prints the figures below at each corner. Early outputs count the 53 outputs of the switched domain that pass a quarter of VDDD before the sequencer's reset is released (PRE before the hold ends). The VDDD droop is taken behind 10 Ohm while the header turns on, the rail drop with the sequencer running, and the running current over the last eight cycles of the run, after release and before the first conversion.
 
