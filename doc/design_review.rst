@@ -124,7 +124,7 @@ The first converter on transistors was reviewed when it landed. The table below 
    * - 16
      - CI failed on a slower machine of the same kind: the offset bench passed its 30-minute time-out after more than 30 CPU-minutes, where 11.6 had been measured, and each convert corner took 27 to 28 CPU-minutes. A machine with two cores would have needed about 100 minutes.
      - fatal
-     - Every bench has a time-out of at least three times its measured run. .ci/run prints the CPU time of each sign-off run and their sum. The macro testbenches use the KLU solver, a 5 ns step ceiling and xtrtol = 3, with every code of convert (four corners), offset (tt) and wake (four corners) unchanged; reltol stays at 1e-4, because 1e-3 moved an offset code. The ready flip-flop of the always-on cell stops once READY is taken, which removed about a seventh of the Newton iterations of a wake run, the kit-cell testbenches use KLU, and the planted hold fault runs on the short always-on testbench. The sign-off runs took 143.6 and 153.1 CPU-minutes in the last two CI runs, against 197.5 before and 122.7 for the first cut on the same machine, so the sum is still above the first cut's and ci_cost stays in signoff/pending after three recorded attempts.
+     - Every bench has a time-out of at least three times its measured run. .ci/run prints the CPU time of each sign-off run and their sum. The macro testbenches use the KLU solver, a 5 ns step ceiling and xtrtol = 3, with every code of convert (four corners), offset (tt) and wake (four corners) unchanged; reltol stays at 1e-4, because 1e-3 moved an offset code. The ready flip-flop of the always-on cell stops once READY is taken, which removed about a seventh of the Newton iterations of a wake run, the kit-cell testbenches use KLU, and the planted hold fault runs on the short always-on testbench. The sign-off runs took 136.5 to 153.1 CPU-minutes in the last three CI runs, against 197.5 before and 122.7 for the first cut on the same machine, so the sum is still above the first cut's and ci_cost stays in signoff/pending after three recorded attempts.
      - .ci/run (CPU sum and wall time); convert and offset codes against the first cut and against xtrtol = 1 (doc/failures/ci-time-out.md)
    * - 17
      - The comparator bench fed the preamplifier from an ideal 10 uA source. With the real bias cell the tail spans 37 to 105 uA, giving a pole of 165 MHz and noise of 0.205 LSB at ff_hot, a gain of 3.3 and a decision time of 5.58 ns at ss_hot, and a pair near triode at ff, 1.08 V and 125 C.

@@ -112,7 +112,7 @@ The array measures 11898 um2. Its extracted figures and floorplan are in doc/cda
 
 The active current is judged at tt only, and the other corners are those that the same run printed. The same run caught all five planted faults: the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset), the preamplifier loop without its compensation capacitor (comparator_loop_margin), the hold released without waiting for the ready latch (aon_hold), and the BRGM top-plate strap left out of the layout (lvs of cdac_array). The block testbenches were also run at eight crossed corners outside CI (doc/corners.md).
 
-The sign-off runs of that CI took 153.1 CPU-minutes in all (137.6 for signoff/almsar.toml, 15.4 for signoff/cdac_array.toml), and the whole CI 26.5 minutes of wall time on 8 cores. The CI run of d8ed51c, with the same macro testbenches, took 143.6 CPU-minutes (126.6 and 17.0) and 24.8 minutes, so CPU times of the same simulations vary by about 10 % from run to run here. The sign-off of the first cut (commit aef6440) took 122.7 CPU-minutes on the same machine on the same day (125.6 in an earlier measurement), and the merged design took 197.5 CPU-minutes in CI before the ready clock was stopped and the step settings changed. The sum has come down by a quarter but is still above the first cut's, so ci_cost stays in signoff/pending with its three recorded attempts (doc/failures/ci-time-out.md): KLU with a 5 ns step ceiling, the ready clock of the always-on cell stopped once READY is taken, and xtrtol = 3 in the macro testbenches. A machine with two cores would need about 77 minutes for the sign-off at this machine's speed.
+The sign-off runs of that CI took 153.1 CPU-minutes in all (137.6 for signoff/almsar.toml, 15.4 for signoff/cdac_array.toml), and the whole CI 26.5 minutes of wall time on 8 cores. A further CI run on a clean clone of d87eab5, which adds only this README, signoff/pending and doc/ to f08bd72, printed the same figures for every row with 136.5 CPU-minutes (126.8 and 9.7) and 23.2 minutes of wall time, and the CI run of d8ed51c, with the same macro testbenches, took 143.6 CPU-minutes and 24.8 minutes. CPU times of the same simulations thus vary by about 10 % from run to run here. The sign-off of the first cut (commit aef6440) took 122.7 CPU-minutes on the same machine on the same day (125.6 in an earlier measurement), and the merged design took 197.5 CPU-minutes in CI before the ready clock was stopped and the step settings changed. The sum has come down by about a quarter but is still above the first cut's, so ci_cost stays in signoff/pending with its three recorded attempts (doc/failures/ci-time-out.md): KLU with a 5 ns step ceiling, the ready clock of the always-on cell stopped once READY is taken, and xtrtol = 3 in the macro testbenches. A machine with two cores would need 70 to 77 minutes for the sign-off at this machine's speed.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -2,12 +2,16 @@
 
 ## Symptom
 
-The power-up testbench (benches/powerup.sp) stops with 'timestep too small' on VDDD while the header turns on in two cases: at ss, -40 C and 1.32 V (`make crossed`, 170 ns), and at ss_cold with the planted fault aon_hold_ignores_ready applied (180 ns), where the switched logic leaves reset while its rail is still rising. A rerun of the first case with the KLU solver stopped at the same point. The power-up rows are met at the four locked corners and at the seven other crossed corners.
+The power-up testbench (benches/powerup.sp) stopped with 'timestep too small' on VDDD in two cases: at ss, -40 C and 1.32 V (`make crossed`, 170 ns, while the rail comes up with the kit-cell sequencer held in reset), and at ss_cold with the planted fault aon_hold_ignores_ready applied (180 ns), where the switched logic leaves reset while its rail is still rising. The power-up rows are met at the four locked corners and at the seven other crossed corners.
+
+## What was tried
+
+Both stops came at the same point with the Sparse 1.3 and the KLU solver, with gmin = 1e-10, with vntol = 1e-5 and abstol = 1e-10, with maxord = 2 and with rshunt = 1e12 (the last two on the faulted case only). At the stop the fastest-moving nodes are internal nodes of the sequencer's kit cells. With method = trap the unfaulted case at ss, -40 C and 1.32 V ran through (powerup_ready 31.1 ns, powerup_droop 7.55 mV, powerup_rail_drop 33.1 mV). A 5 ns step ceiling made the unfaulted run stop at ss_cold too, at 334.5 ns.
 
 ## Cause
 
-Not found yet. Both stops come when VDDS rises fastest into the kit-cell sequencer at the cold, slow corner, with VDDD behind its 10 Ohm source.
+Not found yet.
 
 ## Fix
 
-None yet. Both cases stand in signoff/pending (crossed_powerup and almsar:faults:aon_hold_ignores_ready).
+The planted fault now runs on the always-on testbench (benches/aon.sp), which has the cell and the header with a capacitor for the sequencer, and fails its row aon_hold (ready_to_hold_ns -37.1 at ss_cold); CI counts the fault caught. The crossed case stays in signoff/pending (crossed_powerup), because trap has not been run against gear at the locked corners.
