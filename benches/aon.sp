@@ -37,9 +37,10 @@ CAMP   amp_en 0 5f
 * ----------------------------------------------------------------------------
 * The rail counts as ready at 95 % of VDDD and the hold as ended when PDI
 * falls through VDDD/2. ready_to_hold_ns is the smaller margin of the two
-* wake-ups, the second of which starts with the latch cleared by PD. Once the hold has ended, the clock of the ready flip-flop must
-* stay low until PD rises: ckg_after_hold_v is its highest level from 1 ns
-* after each hold to the next PD edge.
+* wake-ups, the second of which starts with the latch cleared by PD. Once the
+* hold has ended, the clock of the ready flip-flop must stay low until PD
+* rises: ckg_after_hold_v is its highest level from 1 ns after each hold to
+* the next PD edge.
 .option method=gear reltol=1e-4
 .csparam half = {vdd/2}
 .csparam settled = {0.95*vdd}
@@ -47,7 +48,7 @@ CAMP   amp_en 0 5f
 
 .control
 set num_threads=1
-save vddd pd clk vdds pdi xaon.ckg xaon.l
+save pd vdds pdi xaon.ckg
 run
 meas tran t_pd1 when v(pd)=$&half fall=1
 meas tran t_pd2 when v(pd)=$&half fall=2

@@ -1,5 +1,5 @@
 * ============================================================================
-* macro_fixture.spice   supplies, clock and loads of the macro testbenches
+* macro_fixture.spice   supplies, clock, loads and solver settings of the macro testbenches
 * ============================================================================
 * Rising CLK edges at 20 ns + n 62.5 ns. PD falls at pd_fall, which a deck
 * sets. The switched rail is ready 36 to 55 ns after PD falls, and the hold of
@@ -48,3 +48,13 @@ CLO dofs 0 5f
 * switched sequencer rail has leaked to VSSD
 .ic v(xdut.xcore.topm)=0 v(xdut.xcore.topr)=0 v(xdut.xcore.brgm)=0 v(xdut.xcore.brgr)=0
 .ic v(xdut.vdds)=0
+
+* ----------------------------------------------------------------------------
+* Solver settings of the macro testbenches
+* ----------------------------------------------------------------------------
+* KLU, a 5 ns step ceiling (each deck's .tran) and xtrtol = 3 leave every code
+* as it was. xtrtol sets the truncation-error tolerance, which ngspice lowers
+* from 7 to 1 when a circuit holds 'A' devices; 7 moved codes. reltol stays at
+* 1e-4, because 1e-3 moved a code of the offset testbench (see the note on the
+* CI time-out).
+.option method=gear reltol=1e-4 klu xtrtol=3

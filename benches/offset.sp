@@ -48,11 +48,6 @@ CPIN   vin 0 10p
 * ----------------------------------------------------------------------------
 * No .meas lines: one would make batch ngspice run the transient once more,
 * and Icarus cannot be started twice in one process.
-* KLU, a 5 ns step ceiling and xtrtol = 3 leave every code as it was. xtrtol
-* sets the truncation-error tolerance, which ngspice lowers from 7 to 1 when a
-* circuit holds 'A' devices; 7 moved codes. reltol stays at 1e-4, because 1e-3
-* moved a code of the offset testbench (see the note on the CI time-out).
-.option method=gear reltol=1e-4 klu xtrtol=3
 .tran 0.5n 16.85u 0 5n
 
 .control
