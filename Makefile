@@ -29,9 +29,10 @@ SEQ_TB      := tests/rtl/almsar_seq_tb.sv
 RESET_TB    := tests/rtl/almsar_seq_reset_tb.sv
 
 .PHONY: all rtl rtl-test logic-reset synth synth-test layout test convert-tt crossed signoff clean
+.PHONY: flow flow-spice flow-figures flow-test
 .DELETE_ON_ERROR:
 
-all: rtl synth layout
+all: rtl model synth layout flow-spice
 
 # -----------------------------------------------------------------------------
 # RTL
@@ -54,6 +55,36 @@ logic-reset: $(RTL_DIR)/almsar_seq_reset_tb.vvp
 rtl-test: $(RTL_DIR)/almsar_seq_tb.vvp
 	$(VVP) $< | tee $(RTL_DIR)/almsar_seq_tb.log
 	grep -q '^[1-9][0-9]* passed, 0 failed$$' $(RTL_DIR)/almsar_seq_tb.log
+
+# -----------------------------------------------------------------------------
+# Real-number model and logic bench
+# -----------------------------------------------------------------------------
+MODEL_DIR   := $(BUILD)/model
+MODEL_SV    := model/almsar_model.sv $(SEQ_RTL)
+MODEL_TB    := tests/rtl/almsar_model_tb.sv
+
+.PHONY: model logic
+
+model: $(MODEL_DIR)/almsar_stimulus.vvp
+
+$(MODEL_DIR)/almsar_stimulus.vvp: model/almsar_stimulus.sv $(MODEL_SV) | $(MODEL_DIR)
+	$(IVERILOG) -s almsar_stimulus -o $@ model/almsar_stimulus.sv $(MODEL_SV)
+
+$(MODEL_DIR)/almsar_model_tb.vvp: $(MODEL_TB) $(MODEL_SV) | $(MODEL_DIR)
+	$(IVERILOG) -s almsar_model_tb -o $@ $(MODEL_TB) $(MODEL_SV)
+
+# Prints unknown_outputs and failures, and every failed check on a line of
+# its own. Failures above zero are left to signoff to judge, so only a bench
+# that does not run or prints no figure stops make.
+logic: $(RTL_DIR)/almsar_seq_reset_tb.vvp $(MODEL_DIR)/almsar_model_tb.vvp
+	@$(VVP) $(RTL_DIR)/almsar_seq_reset_tb.vvp > $(MODEL_DIR)/reset.log || { cat $(MODEL_DIR)/reset.log; exit 1; }
+	@grep -E '^unknown_outputs = [0-9]+$$' $(MODEL_DIR)/reset.log
+	@$(VVP) $(MODEL_DIR)/almsar_model_tb.vvp > $(MODEL_DIR)/logic_bench.log || { cat $(MODEL_DIR)/logic_bench.log; exit 1; }
+	@grep -vE '^failures = ' $(MODEL_DIR)/logic_bench.log || true
+	@grep -E '^failures = [0-9]+$$' $(MODEL_DIR)/logic_bench.log
+
+$(MODEL_DIR):
+	mkdir -p $@
 
 # -----------------------------------------------------------------------------
 # Synthesis
@@ -90,6 +121,45 @@ $(LAYOUT_DIR)/cdac_array.gds: layout/cdac_array.py spice/cdac_array.spice | $(LA
 
 doc/cdac_array.png: $(LAYOUT_DIR)/cdac_array.gds layout/cdac_array.py
 	$(KLAYOUT) layout/cdac_array.py --plot-only $< --png $@
+
+# -----------------------------------------------------------------------------
+# Place and route
+# -----------------------------------------------------------------------------
+FLOW_HOME   ?= /opt/orfs/flow
+FLOW_DIR    := $(BUILD)/flow
+FLOW_OUT    := $(FLOW_DIR)/results/ihp-sg13g2/almsar_seq/base
+FLOW_INPUTS := $(SEQ_RTL) flow/run.sh flow/config.mk flow/almsar_seq.sdc $(wildcard flow/*.tcl)
+
+flow: $(FLOW_DIR)/flow.done
+
+flow-spice: $(FLOW_DIR)/almsar_seq.spice
+
+# Prints the figures of the flow bench and nothing else
+flow-figures: $(FLOW_DIR)/flow.done
+	$(PYTHON) flow/flow_figures.py $(FLOW_DIR)
+
+$(FLOW_DIR)/flow.done: $(FLOW_INPUTS)
+	FLOW_HOME=$(FLOW_HOME) bash flow/run.sh $(FLOW_DIR)
+	touch $@
+
+$(FLOW_DIR)/almsar_seq.json: $(FLOW_DIR)/flow.done
+	TMPDIR=/tmp $(YOSYS) -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_OUT)/6_final.v; \
+	    hierarchy -check -top almsar_seq; write_json $@"
+
+# Same testbench on the routed netlist, warnings of the kit's models to a log
+$(FLOW_DIR)/almsar_seq_tb.vvp: $(SEQ_TB) $(FLOW_DIR)/flow.done
+	$(IVERILOG) -s almsar_seq_tb -o $@ $(SEQ_TB) $(FLOW_OUT)/6_final.v $(CELL_MODELS) \
+	    2> $(FLOW_DIR)/almsar_seq_tb.compile.log || { cat $(FLOW_DIR)/almsar_seq_tb.compile.log; exit 1; }
+
+flow-test: $(FLOW_DIR)/almsar_seq_tb.vvp
+	$(VVP) $< | tee $(FLOW_DIR)/almsar_seq_tb.log
+	grep -q '^[1-9][0-9]* passed, 0 failed$$' $(FLOW_DIR)/almsar_seq_tb.log
+
+# Routed sequencer with its clock tree, decap cells and wire capacitance
+$(FLOW_DIR)/almsar_seq.spice: $(FLOW_DIR)/almsar_seq.json synth/spice_netlist.py
+	$(PYTHON) synth/spice_netlist.py $< --cells $(CELL_SPICE) --liberty $(LIBERTY) \
+	    --def $(FLOW_OUT)/6_final.def --spef $(FLOW_OUT)/6_final.spef --stats $(FLOW_DIR)/stats.txt -o $@
+	cat $(FLOW_DIR)/stats.txt
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -134,4 +204,4 @@ $(RTL_DIR) $(SYNTH_DIR) $(LAYOUT_DIR):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_DIR) $(SYNTH_DIR) $(LAYOUT_DIR)
+	rm -rf $(RTL_DIR) $(MODEL_DIR) $(SYNTH_DIR) $(LAYOUT_DIR) $(FLOW_DIR)

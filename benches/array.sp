@@ -28,11 +28,12 @@ CPIN   vin 0 10p
 * up, which balances the sampled mid-scale input. From 200 ns one element
 * steps every 20 ns in the order 0, 16, 1, 17, ... 14, 30, 15, 31 to 35, the
 * lower units up and units 0 to 15 down, so TOPM stays within 32 LSB of TOPR.
+* The offset element of the reference-side array follows at 920 ns.
 VEN    en     0 {vdd}
 VPRE   pre    0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
 VAMP   amp_en 0 {vdd}
 VCLKC  clkc   0 0
-VOFS   ofs    0 0
+VOFS   ofs    0 PWL(0 0 920n 0 920.1n {vdd})
 VTOP   top    0 PWL(0 {vdd} 150n {vdd} 150.1n 0)
 VTRK   track  0 PWL(0 {vdd} 180n {vdd} 180.1n 0)
 
@@ -88,7 +89,7 @@ XCORE  vdda 0 vrefh vrefl vin en pre amp_en track top clkc
 * with 9 % less CPU time. A 5 ns step ceiling in place of the 0.5 ns print
 * step moved dnl_lsb by at most 0.0075 LSB over the corners and 20 samples.
 .option method=gear reltol=1e-4 klu
-.tran 0.5n 0.92u 0 5n
+.tran 0.5n 0.94u 0 5n
 
 .control
 set num_threads=1

@@ -2,11 +2,11 @@
 * macro_cells.spice   macro with the kit-cell sequencer behind its header
 * ============================================================================
 * almsar_logic is the sequencer's part of the macro: the always-on cell, the
-* header and the synthesised sequencer on the switched rail. Two kit
-* inverters and 40 fF stand for the CLK buffer and clock net that place and
-* route will add in the switched domain, and 4.8 pF for the decap fill (about
-* 120 sg13g2_decap_8 cells at 40 fF). almsar_cells adds the analog core, and
-* a deck that uses it includes almsar_core.spice ahead of this file.
+* header and the routed sequencer on the switched rail. The routed netlist
+* holds the clock tree, the decap cells that the flow placed and the wire
+* capacitance of every net, so no stand-in is added here. almsar_cells adds
+* the analog core, and a deck that uses it includes almsar_core.spice ahead
+* of this file.
 
 * ----------------------------------------------------------------------------
 * Sequencer part
@@ -16,17 +16,13 @@
 + UP16 UP17 UP18 UP19 UP20 UP21 UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30
 + UP31 UP32 UP33 UP34 UP35 OFS DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7
 + DOUT8 DOUT9 DVALID DOFS
-XCKA  CLKB CLK  VDDS VSSD sg13g2_inv_1
-XCKB  CLKI CLKB VDDS VSSD sg13g2_inv_1
-CWCK  CLKI VSSD 40f
-XFILL VDDS VSSD cparasitic c=4.8p
 XHDR  VDDD VSSD HG VDDS header
 XAON  VDDD VSSD PD CLK VDDS HG EN AMP_EN PDI TRACK TOP CLKC PRE OFS UP0 UP1 UP2 UP3
 + UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16 UP17 UP18 UP19 UP20
 + UP21 UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31 UP32 UP33 UP34 UP35
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DVALID DOFS
 + almsar_aon
-XSEQ  VDDS VSSD CLKI RST_N PDI OFS_EN CMP SEQ_EN PRE SEQ_AMP_EN TRACK TOP CLKC
+XSEQ  VDDS VSSD CLK RST_N PDI OFS_EN CMP SEQ_EN PRE SEQ_AMP_EN TRACK TOP CLKC
 + UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 UP9 UP10 UP11 UP12 UP13 UP14 UP15 UP16
 + UP17 UP18 UP19 UP20 UP21 UP22 UP23 UP24 UP25 UP26 UP27 UP28 UP29 UP30 UP31
 + UP32 UP33 UP34 UP35 OFS DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8

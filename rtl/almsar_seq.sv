@@ -182,14 +182,11 @@ module almsar_seq (
     assign unary  = track ? 5'd0 : sar[9:5];
     assign binary = track ? 5'd0 : sar[4:0];
 
-    always_comb begin
-        for (int k = 0; k < 31; k++)
-            up[k] = unary > 5'(k);
-
-        // UP31 drives the 16-unit capacitor, UP35 the 1-unit one
-        for (int j = 0; j < 5; j++)
-            up[31 + j] = binary[4 - j];
-    end
+    // A shift, not a loop over the units, because the real-number model
+    // runs this decoder for every trial. UP31 drives the 16-unit capacitor,
+    // UP35 the 1-unit one.
+    assign up[30:0]  = ~(31'h7fff_ffff << unary);
+    assign up[35:31] = {binary[0], binary[1], binary[2], binary[3], binary[4]};
 
     // -------------------------------------------------------------------------
     // Bias and preamplifier

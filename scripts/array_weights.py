@@ -7,7 +7,8 @@
 Each element steps once, at FIRST + k PERIOD for the k-th entry of ORDER.
 Units 0 to 15 step down and all others up. Its weight is the settled step
 of TOPM - TOPR, and the DNL is that of the ideal-comparator converter built
-from these weights.
+from these weights. The offset element of the reference-side array steps
+up one period after the last element, and lowers TOPM - TOPR.
 """
 
 import argparse
@@ -21,6 +22,7 @@ FIRST = 200e-9
 PERIOD = 20e-9
 BEFORE = 1e-9
 SETTLED = 19e-9
+OFFSET_EDGE = FIRST + len(ORDER) * PERIOD
 
 UNARY = 31
 LOWER = ["BM31", "BM32", "BM33", "BM34", "BM35"]
@@ -44,6 +46,18 @@ def weights(columns):
         if weight <= 0:
             raise BenchDataError(f"element {element} steps {weight:.4g} V, the wrong way")
     return result
+
+
+def offset_weight(columns):
+    """Weight of the reference-side offset element in volts at the top plates."""
+    time = column(columns, "time")
+    difference = [m - r for m, r in zip(column(columns, "topm"), column(columns, "topr"))]
+    if time[-1] < OFFSET_EDGE + SETTLED:
+        raise BenchDataError("the record ends before the offset step has settled")
+    step = value_at(time, difference, OFFSET_EDGE + SETTLED) - value_at(time, difference, OFFSET_EDGE - BEFORE)
+    if step >= 0:
+        raise BenchDataError(f"the offset element steps {-step:.4g} V, the wrong way")
+    return -step
 
 
 def levels(weight):
@@ -152,7 +166,9 @@ def main(argv=None):
     parser.add_argument("--netlist", help="netlist with the extracted cdac_array")
     args = parser.parse_args(argv)
     try:
-        weight = weights(read_table(args.data))
+        columns = read_table(args.data)
+        weight = weights(columns)
+        offset = offset_weight(columns)
         worst, lsb = dnl(weight)
         caps = couplings(args.netlist) if args.netlist else None
     except BenchDataError as error:
@@ -161,6 +177,7 @@ def main(argv=None):
 
     for element, volts in enumerate(weight):
         print(f"weight_{element}_lsb = {volts / lsb:.4f}")
+    print(f"offset_weight_lsb = {offset / lsb:.4f}")
     print(f"lsb_uv = {lsb * 1e6:.3f}")
     print(f"dnl_lsb = {worst:.4f}")
     if caps is not None:

@@ -17,8 +17,9 @@ LSB = 0.8e-3
 IDEAL = [32.0] * 31 + [16.0, 8.0, 4.0, 2.0, 1.0]
 
 
-def write_bench(path, weights_lsb, flip=None):
-    """TOPM - TOPR of the bench for the given weights, one step per edge."""
+def write_bench(path, weights_lsb, flip=None, offset_lsb=16.0, end=0.94e-6):
+    """TOPM - TOPR of the bench for the given weights, one step per edge,
+    then the offset element's step on TOPR."""
     level = 0.6
     times, values = [0.0], [level]
     for k, element in enumerate(array_weights.ORDER):
@@ -29,12 +30,19 @@ def write_bench(path, weights_lsb, flip=None):
         times += [edge, edge + 0.2e-9]
         values += [level, level + sign * weights_lsb[element] * LSB]
         level = values[-1]
-    times.append(0.92e-6)
+    times.append(array_weights.OFFSET_EDGE)
     values.append(level)
+    reference = [0.0] * len(times)
+    times.append(array_weights.OFFSET_EDGE + 0.2e-9)
+    values.append(level)
+    reference.append(offset_lsb * LSB)
+    times.append(end)
+    values.append(level)
+    reference.append(offset_lsb * LSB)
     with open(path, "w") as handle:
         handle.write("time v(xcore.topm) v(xcore.topr)\n")
-        for time, value in zip(times, values):
-            handle.write(f"{time:.9e} {value:.9e} 0.0\n")
+        for time, value, ref in zip(times, values, reference):
+            handle.write(f"{time:.9e} {value:.9e} {ref:.9e}\n")
 
 
 def run(*args):
@@ -61,6 +69,27 @@ def test_ideal_weights_give_no_dnl(tmp_path):
     assert values["weight_0_lsb"] == pytest.approx(32, abs=1e-3)
     assert values["weight_31_lsb"] == pytest.approx(16, abs=1e-3)
     assert values["weight_35_lsb"] == pytest.approx(1, abs=1e-3)
+    assert values["offset_weight_lsb"] == pytest.approx(16, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset_lsb", [8.0, 17.5])
+def test_offset_weight_is_read_from_its_own_step(tmp_path, offset_lsb):
+    write_bench(tmp_path / "array.dat", IDEAL, offset_lsb=offset_lsb)
+    code, values = run(tmp_path / "array.dat")
+    assert code == 0
+    assert values["offset_weight_lsb"] == pytest.approx(offset_lsb, abs=1e-3)
+
+
+def test_offset_step_the_wrong_way_fails(tmp_path):
+    write_bench(tmp_path / "array.dat", IDEAL, offset_lsb=-16.0)
+    code, _ = run(tmp_path / "array.dat")
+    assert code != 0
+
+
+def test_record_ending_before_the_offset_step_fails(tmp_path):
+    write_bench(tmp_path / "array.dat", IDEAL, end=array_weights.OFFSET_EDGE + 2e-9)
+    code, _ = run(tmp_path / "array.dat")
+    assert code != 0
 
 
 def test_short_lower_segment_is_one_lsb_at_the_carries(tmp_path):

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# ============================================================================
+# linearity.py   DNL, INL and SNDR of the model from block simulations
+# ============================================================================
+"""Command of the linearity bench, run once for each corner and sample.
+
+The blocks are simulated at the run's corner and seed (model_params.py),
+the model converts a slow ramp with and without the test offset and a
+coherent sine near Nyquist in Icarus, and the analysis scripts turn the
+codes into figures:
+  code_density.py  DNL and INL of the ramp without the offset
+  spectrum.py      SNDR, SFDR and ENOB of the sine, noise included
+  user_smile.py    INL left after the MSB-segment correction estimated
+                   from the offset code pairs
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import model_params
+import model_run
+from convert_codes import BenchDataError
+
+SCRIPTS = os.path.dirname(os.path.abspath(__file__))
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
+
+HITS = 16
+SAMPLES = 4096
+CYCLES = 2039
+AMPLITUDE_DBFS = -1.0
+
+
+def analyse(script, *args):
+    """Runs one analysis script and returns its printed figures."""
+    command = [sys.executable, os.path.join(SCRIPTS, script), *map(str, args)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchDataError(f"{script} exited with {result.returncode}: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchDataError(f"{script}: unparsed figure {line.strip()!r}")
+    return figures
+
+
+def wanted(figures, name, script):
+    if name not in figures:
+        raise BenchDataError(f"{script} printed no {name}")
+    return figures[name]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"))
+    parser.add_argument("--vrefh", type=float, default=float(os.environ.get("SIGNOFF_VREFH", "nan")))
+    args = parser.parse_args(argv)
+    try:
+        for name in ("dir", "header", "netlist", "corner"):
+            if not getattr(args, name):
+                raise BenchDataError(f"no {name}: run under signoff or give --{name}")
+        if not args.vrefh > 0:
+            raise BenchDataError("no positive --vrefh")
+
+        # Parameters
+        folder = args.dir
+        values, total = model_params.parameters(args.corner, model_params.seed_of(args.seed, args.corner),
+                                                args.vrefh, args.header, args.netlist,
+                                                os.path.join(folder, "blocks"))
+        params = os.path.join(folder, "almsar_model.params")
+        model_params.write(params, values, f"corner {args.corner}, mismatch seed {args.seed or 'none'}")
+
+        # Model records
+        ramp = os.path.join(folder, "ramp.txt")
+        sine = os.path.join(folder, "sine.txt")
+        model_run.run("ramp", params, ramp, vrefh=args.vrefh, hits=HITS)
+        model_run.run("sine", params, sine, vrefh=args.vrefh, samples=SAMPLES, cycles=CYCLES,
+                      amplitude_dbfs=AMPLITUDE_DBFS)
+
+        # Figures
+        density = analyse("code_density.py", ramp, "--csv", os.path.join(folder, "density.csv"))
+        spectrum = analyse("spectrum.py", sine, "--cycles", CYCLES, "--csv", os.path.join(folder, "spectrum.csv"))
+        smile = analyse("user_smile.py", ramp, "--csv", os.path.join(folder, "user_smile.csv"))
+        figures = {
+            "dnl_lsb": wanted(density, "dnl_lsb", "code_density.py"),
+            "inl_lsb": wanted(density, "inl_lsb", "code_density.py"),
+            "sndr_db": wanted(spectrum, "sndr_db", "spectrum.py"),
+            "sfdr_db": wanted(spectrum, "sfdr_db", "spectrum.py"),
+            "enob_bits": wanted(spectrum, "enob_bits", "spectrum.py"),
+            "inl_corrected_lsb": wanted(smile, "inl_corrected_lsb", "user_smile.py"),
+            "offset_estimate_lsb": wanted(smile, "offset_lsb", "user_smile.py"),
+        }
+    except BenchDataError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+
+    # one input LSB at the top plates, through the 32 sampling units
+    lsb = args.vrefh / 1024 * (sum(values[f"weight_{k}"] for k in range(31)) + values["sample_weight"])
+    print(f"top_plate_pf = {total * 1e12:.4f}")
+    print(f"comparator_noise_lsb = {values['comparator_noise_v'] / lsb:.4f}")
+    print(f"ktc_noise_lsb = {values['ktc_noise_v'] / lsb:.4f}")
+    print(f"comparator_offset_lsb = {values['comparator_offset_v'] / lsb:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+# Almsar real-number model
+
+## 1. Design
+
+The real-number model almsar_model (model/almsar_model.sv) has the pins of the macro and converts like it, so a chip simulation in Icarus can carry the converter without transistors. It instantiates the sequencer RTL (module almsar_seq, rtl/almsar_seq.sv, with rtl/sg13g2_cells.sv for its clock gates) unchanged, and replaces every analog block by the equations of section 3. The sequencer's TOP, CLKC, UP[35:0] and OFS drive the equations, and the comparator decision returns to the sequencer as CMP, so the frame timing, the wake-up and the offset handling are those of the RTL.
+
+The analog side consists of the charge sampled on the 32 upper units, the unary and binary element weights of the main array, the reference-side array with its offset capacitor, and a comparator with offset and seeded Gaussian noise. Every value is a real number in volts, and no fixed-point scaling is used. The weights, the comparator offset and both noise terms are read from a parameter file (section 4). For a corner and seed, its values come from block simulations (Almsar architecture, section 7).
+
+## 2. Pins
+
+The model has the following pins.
+
+| Pin | Type | Description |
+|---|---|---|
+| VDDA, VSSA, VDDD, VSSD | inout wire | supplies, not modelled (section 7) |
+| VREFH, VREFL | input real | references in volts |
+| VIN | input real | input in volts |
+| CLK | input logic | 16 MHz, 16 cycles a code |
+| RST_N | input logic | asynchronous reset, active low |
+| PD | input logic | power-down, active high, straight to the sequencer's pd |
+| OFS_EN | input logic | test offset enable, taken at cycle 0 of each frame |
+| DOUT[9:0] | output logic | code, straight binary |
+| DVALID | output logic | high for one CLK cycle when DOUT is new |
+| DOFS | output logic | DOUT was converted with the test offset |
+
+The parameter file is named by the plusarg `+almsar_params=FILE`, or else by the module parameter PARAMS (a string). A missing file or any bad line stops the simulation with $fatal, which makes vvp exit with a non-zero status.
+
+## 3. Equations
+
+All voltages are taken at the comparator input, as differences from VCM at the top plates. The falling edge of the sequencer's TOP output is the sampling instant. The model takes VIN there as vin_sampled and makes one kT/C draw for the conversion.
+
+During conversion, with Vb(k) = VREFH where UP[k] is high and VREFL otherwise, and Vofs = VREFH where OFS is high and VREFL otherwise, the top plates are
+
+    topm = sum_{k=0..30} weight_k (Vb(k) - vin_sampled) + sample_weight (VREFL - vin_sampled)
+         + sum_{j=31..35} weight_j (Vb(j) - VREFL)
+    topr = offset_weight (Vofs - VREFL)
+
+and the comparator decides
+
+    CMP = (topm - topr + ktc_draw + noise_draw) > comparator_offset_v
+
+CMP is evaluated at each rising edge of CLKC, the latch clock, with a fresh comparator noise draw, and held until the next one. The sequencer takes it at the following falling edge of CLK. The noise draws come from $dist_normal with the seed of the parameter file, one for every decision and one for every conversion. A noise term with an rms of zero makes no draw.
+
+The element sums are read from tables built once from the weights, eight UP bits a lookup, because a loop over the 36 elements at every decision added about 20 s of CPU time to a ramp of 16 hits in Icarus. The tables hold the same sums for every UP pattern, thermometer or not.
+
+With the ideal parameter file tests/cases/model_ideal.params (weights 32/1024/1.05 for the upper units and 16 to 1 units over 1024 and 1.05 for the lower elements, no offset, no noise), VREFH = 1 V and VREFL = 0 V, the code is floor(1024 VIN) away from code edges, and 16 higher with the test offset, saturating at 1023. One LSB at the top plates is then VREFH/1024/1.05 (0.930 mV).
+
+## 4. Parameter file
+
+The file holds one `key value` pair a line. A line whose first field starts with `#` is a comment, blank lines are allowed and the keys may come in any order. Every key below must be present exactly once. An unknown key, a missing key, a key given twice, a second value on a line or a value that does not parse stops the model with the key named. Values are reals in SI units unless noted.
+
+The keys are listed below.
+
+| Key | Meaning |
+|---|---|
+| corner | corner name, a word of letters, digits and underscores, for the record only |
+| seed | integer, seed of the Gaussian noise draws |
+| weight_0 to weight_30 | unary upper elements 0 to 30, volts on TOPM per volt of bottom-plate step (about 1/36) |
+| weight_31 to weight_35 | binary lower elements of 16, 8, 4, 2 and 1 units through the bridge, same unit, with the bridge and its parasitic included |
+| sample_weight | 32nd upper unit, which samples VIN and rests at VREFL in conversion, same unit |
+| offset_weight | reference-side 16-unit offset element, volts on TOPR per volt of its bottom-plate step |
+| comparator_offset_v | comparator threshold on topm - topr in volts, CMP high above it |
+| comparator_noise_v | rms noise of one decision in volts at the top plates, not negative |
+| ktc_noise_v | rms sampled noise of both top plates together in volts of topm - topr, not negative |
+
+## 5. Use in a chip simulation
+
+The model is compiled with the sequencer RTL and the clock-gate model, and the parameter file is given at run time. For a testbench chip_tb.sv that instantiates almsar_model, the commands from the project's root are
+
+    iverilog -g2012 -Wall -s chip_tb -o chip_tb.vvp chip_tb.sv \
+        model/almsar_model.sv rtl/almsar_seq.sv rtl/sg13g2_cells.sv
+    vvp -N chip_tb.vvp +almsar_params=tests/cases/model_ideal.params
+
+An instance looks as follows, with VREFH, VREFL and VIN driven from real variables and the supplies tied to supply nets.
+
+    supply1 vdd;
+    supply0 vss;
+    real    vrefh = 1.0, vrefl = 0.0, vin = 0.5;
+
+    almsar_model #(.PARAMS("tests/cases/model_ideal.params")) adc (
+        .VDDA (vdd), .VSSA (vss), .VDDD (vdd), .VSSD (vss),
+        .VREFH (vrefh), .VREFL (vrefl), .VIN (vin),
+        .CLK (clk), .RST_N (rst_n), .PD (pd), .OFS_EN (ofs_en),
+        .DOUT (dout), .DVALID (dvalid), .DOFS (dofs));
+
+RST_N or PD must be asserted by an edge after time zero. Icarus applies declaration initialisers without an event, so a reset held from time zero leaves the sequencer's flip-flops unknown. After RST_N rises with PD low, or PD falls with RST_N high, the first DVALID comes at the 24th rising CLK edge, and VIN is sampled at the falling edge that follows the 12th.
+
+## 6. Stimulus
+
+The top module almsar_stimulus (model/almsar_stimulus.sv) runs the model in Icarus for the linearity bench. It drives VREFH = 1.0 V and VREFL = 0.0 V and a 16 MHz clock, resets the model and releases it at once. The next frame's VIN and OFS_EN are set in the low phase after each DVALID, ahead of that frame's take point and sampling instant, and VIN is held until the frame's code is out. Codes are written from the first DVALID on. A DOFS that differs from the OFS_EN of its frame, 48 cycles without a DVALID, an unknown mode or a plusarg that does not parse stops the run with $fatal. `make model` builds build/model/almsar_stimulus.vvp.
+
+The plusargs are listed below.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| +almsar_params=FILE | none | parameter file of the model |
+| +mode=ramp, sine or levels | none | what to run |
+| +out=FILE | none | output file, plain text |
+| +vrefh=V | 1.0 | VREFH in volts |
+| +hits=N | 16 | ramp steps per LSB |
+| +samples=N | 4096 | sine conversions |
+| +cycles=N | 2039 | sine periods over the record |
+| +amplitude_dbfs=A | -1 | sine amplitude relative to VREFH/2 |
+| +levels=F1,F2,... | the eight levels of the Almsar architecture, section 6 | level fractions of VREFH |
+
+The output formats are listed below. Lines that start with `#` carry the mode and its settings.
+
+| Mode | Conversions | Line |
+|---|---|---|
+| ramp | VIN from -2 LSB to 1026 LSB of VREFH in steps of 1/hits LSB, each value converted in two consecutive frames, first with OFS_EN low and then high | `vin_v code_without_offset code_with_offset` |
+| sine | VIN = VREFH/2 + A sin(2 pi cycles n / samples) at the sampling instant of frame n | `code` |
+| levels | one conversion for each fraction, offset off | `fraction code` |
+
+The CPU times below were measured with `/usr/bin/time` around vvp on the development machine, which other jobs shared. The sequencer decodes its thermometer code with a shift, which cut the ramp from 22.4 to 25.4 s (four runs with a loop over the 31 units) to the figure below.
+
+| Run | Frames | CPU time |
+|---|---|---|
+| ramp, 16 hits, tt parameters of the linearity bench | 32898 | 9.7 s |
+| sine, 4096 samples | 4096 | 2.4 to 3.3 s |
+
+The rest of the ramp's time is mostly the sequencer's SAR update, a loop over the ten bits. Written as masks it mapped to 157 cells against the 150 of the sequencer's cell budget, so it stays a loop.
+
+## 7. Limits of the model
+
+The model leaves out the following parts of the macro.
+
+- The supplies are pins only. Supply voltage, supply current and power-down current are not modelled.
+- In the macro the always-on cell holds the sequencer in power-down until its switched rail is ready and releases it at a CLK edge. In the model PD goes straight to the sequencer's pd, so the first DVALID comes one cycle earlier than in the macro when PD falls just after a rising edge (Almsar sequencer, section 5.3). The header, the always-on cell and the output clamps are not modelled.
+- The element drivers, the preamplifier and the bias settle at once. The model has no settling error, no input bandwidth and no VCM error after wake-up.
+- The comparator has no hysteresis, kickback or metastability, and its noise is one Gaussian draw a decision.
+- The noise terms come from .noise analyses, because ngspice has no periodic noise analysis and its devices are silent in transient. They are estimates.
+
+## 8. Logic bench
+
+The logic bench (tests/rtl/almsar_model_tb.sv) runs the model with the ideal parameter file and checks DVALID, DOUT and DOFS twice in every CLK cycle against a reference in the bench. The reference counts the wake-up in CLK edges (release at the second rising edge, counter restarting at 8, first frame at the tenth edge and first DVALID at the 24th), takes OFS_EN at the rising edge that starts cycle 0, takes VIN at the falling edge of cycle 2, and computes each code by successive approximation on the equations of section 3 with the ideal weights typed into the bench. An output that differs from the reference counts as one failure until its expected value changes, and each failure is printed on its own line.
+
+The cases are listed below.
+
+| Case | Frames |
+|---|---|
+| ramp from -2.85 LSB in steps of 3.3 LSB to 1026.75 LSB, each value without and with the offset | 626 |
+| the eight levels of the Almsar architecture, section 6, without and with the offset | 16 |
+| OFS_EN changed in each of the 16 cycles of a frame, 1 ns after the rising edge and 1 ns before the next, in both directions | 64 changes, two frames each |
+| PD asserted in cycles 5, 14, 0 and 10 of a frame, released 0.5 ns and 15 ns after a rising edge and 0.5 ns and 15 ns after a falling edge | four wake-ups |
+| RST_N asserted in cycles 10, 0, 14 and 5, released at the same four phases | four wake-ups |
+
+Test inputs sit at least 0.05 LSB away from a code edge, so rounding cannot move a code. The bench ends with the line `failures = N`. `make logic` runs the reset test of the sequencer (tests/rtl/almsar_seq_reset_tb.sv) and this bench, prints `unknown_outputs = N` and `failures = N` with the failed checks between them, and exits 0 whatever the counts, so that signoff judges them. It exits non-zero when a bench does not compile, stops, or prints no figure.
+
+The results below were obtained with the sequencer RTL of commit deaf371. The bench gives the same result with the shift decoder of the current RTL (`make -s logic`).
+
+| Check | Command | Result |
+|---|---|---|
+| logic bench | `make -s logic` | unknown_outputs = 0, failures = 0, 788 codes checked, about 1 s of CPU |
+| planted fault ofs_midframe, OFS_EN taken at the edge that starts cycle 9 | bench on a copy with tests/faults/ofs_midframe.patch applied | 2734 failures, in the ramp, level, offset-change, power-down and reset cases |
+| model and bench tests | `python3 -m pytest -q tests/rtl/test_model_bench.py` | 33 passed |
+
+The tests in tests/rtl/test_model_bench.py cover the following: the bench on the RTL as it is and on the patched copy, the bench with weight_31 doubled in the parameter file (failures above zero), a missing file, bad lines and missing keys (non-zero exit with the key named), ideal codes at ten levels and over a ramp of two hits a code with and without the offset, a comparator offset of +3 and -3 LSB (codes 3 higher and 3 lower), comparator and kT/C noise of 0.5 LSB rms (a code spread of 0.42 to 0.68 LSB rms at a mid-code input, the same codes on a rerun, other codes with another seed), a sine record (amplitude and bin), the ramp stopping on a DOFS mismatch with the planted fault, and bad or missing stimulus options.
