@@ -2,9 +2,9 @@ Almsar always-on cell testbench: two wake-ups behind the header
 * ============================================================================
 * aon.sp   hold of the switched logic and the clock of the ready flip-flop
 * ============================================================================
-* The always-on cell and the header with 6.3 pF on the switched rail, which
-* stands for the kit-cell sequencer (1.5 pF) and the decap fill (4.8 pF) as in
-* the cosimulation view of the macro. The sequencer is held in reset while the
+* The always-on cell and the header with 9.1 pF on the switched rail, which
+* stands for the routed sequencer and its decap fill as in the cosimulation
+* view of the macro. The sequencer is held in reset while the
 * rail comes up, so its charge is what the header has to deliver. The
 * power-up testbench runs the same wake-up with the kit-cell sequencer itself.
 
@@ -28,7 +28,7 @@ VPD    pd    0 PWL(0 0 {ramp} {vdd} 145n {vdd} 145.1n 0 600n 0 600.1n {vdd}
 XAON   vddd 0 pd clk vdds hg en amp_en pdi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 almsar_aon
 XHDR   vddd 0 hg vdds header
-CRAIL  vdds 0 6.3p
+CRAIL  vdds 0 9.1p
 CEN    en     0 15f
 CAMP   amp_en 0 5f
 

@@ -108,7 +108,7 @@ Cdofs   dofs   0 5f
 
 .control
 set num_threads=1
-save vddd vddd#branch xdut.vdds xdut.pdi xdut.xaon.ready xdut.xseq.released pd track
+save vddd vddd#branch xdut.vdds xdut.pdi xdut.xaon.ready xdut.xseq.release_sync_1 pd track
 + top clkc
 + pre ofs up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 + up16 up17 up18 up19 up20 up21 up22 up23 up24 up25 up26 up27 up28 up29 up30
@@ -120,7 +120,7 @@ meas tran t_pd when v(pd)=$&half fall=1
 meas tran t_rail when v(xdut.vdds)=$&settled rise=1
 meas tran t_ready when v(xdut.xaon.ready)=$&half rise=1
 meas tran t_hold when v(xdut.pdi)=$&half fall=1
-meas tran t_release when v(xdut.xseq.released)=$&half rise=1
+meas tran t_release when v(xdut.xseq.release_sync_1)=$&half rise=1
 
 * PRE rises by design when the hold is released, the others stay low
 * until the sequencer's own synchroniser releases its reset.

@@ -95,18 +95,24 @@ module almsar_stimulus;
     // -------------------------------------------------------------------------
     task automatic run_ramp();
         int  hits;
+        int  overdrive;
         int  steps;
         int  code_plain, code_offset;
         real lsb, level;
 
-        hits  = int_plusarg("hits", 16);
-        lsb   = vrefh / 1024.0;
-        steps = 1028 * hits;
-        $fdisplay(out, "# mode ramp hits %0d vrefh %.6f from -2 to 1026 LSB", hits, vrefh);
+        // The ramp runs past both ends by more than the largest comparator
+        // offset that the specification allows (25 LSB), so codes 1 and 1022
+        // take their full share of hits at every mismatch sample.
+        hits      = int_plusarg("hits", 16);
+        overdrive = int_plusarg("overdrive", 32);
+        lsb       = vrefh / 1024.0;
+        steps     = (1024 + 2 * overdrive) * hits;
+        $fdisplay(out, "# mode ramp hits %0d vrefh %.6f from %0d to %0d LSB", hits, vrefh,
+                  -overdrive, 1024 + overdrive);
         $fdisplay(out, "# vin_v code_without_offset code_with_offset");
 
         for (int i = 0; i <= steps; i++) begin
-            level = (-2.0 + real'(i) / real'(hits)) * lsb;
+            level = (-real'(overdrive) + real'(i) / real'(hits)) * lsb;
             convert(level, 1'b0, code_plain);
             convert(level, 1'b1, code_offset);
             $fdisplay(out, "%.9f %0d %0d", level, code_plain, code_offset);

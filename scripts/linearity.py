@@ -16,7 +16,6 @@ codes into figures:
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 
@@ -25,7 +24,6 @@ import model_run
 from convert_codes import BenchDataError
 
 SCRIPTS = os.path.dirname(os.path.abspath(__file__))
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 HITS = 16
 SAMPLES = 4096
@@ -39,15 +37,7 @@ def analyse(script, *args):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchDataError(f"{script} exited with {result.returncode}: {result.stderr.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchDataError(f"{script}: unparsed figure {line.strip()!r}")
-    return figures
+    return model_params.printed(result.stdout, script)
 
 
 def wanted(figures, name, script):
@@ -58,27 +48,15 @@ def wanted(figures, name, script):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"))
-    parser.add_argument("--vrefh", type=float, default=float(os.environ.get("SIGNOFF_VREFH", "nan")))
+    model_params.add_run_arguments(parser)
     args = parser.parse_args(argv)
     try:
-        for name in ("dir", "header", "netlist", "corner"):
-            if not getattr(args, name):
-                raise BenchDataError(f"no {name}: run under signoff or give --{name}")
-        if not args.vrefh > 0:
-            raise BenchDataError("no positive --vrefh")
+        model_params.check_run_arguments(args)
 
         # Parameters
         folder = args.dir
-        values, total = model_params.parameters(args.corner, model_params.seed_of(args.seed, args.corner),
-                                                args.vrefh, args.header, args.netlist,
-                                                os.path.join(folder, "blocks"))
         params = os.path.join(folder, "almsar_model.params")
-        model_params.write(params, values, f"corner {args.corner}, mismatch seed {args.seed or 'none'}")
+        values, total = model_params.model_file(args, os.path.join(folder, "blocks"), params)
 
         # Model records
         ramp = os.path.join(folder, "ramp.txt")

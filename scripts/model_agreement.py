@@ -71,19 +71,10 @@ def main(argv=None):
     parser.add_argument("data", help="wrdata file of the convert testbench")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--levels", required=True, help="levels, fractions of VREFH - VREFL, in frame order")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"))
-    parser.add_argument("--vrefh", type=float, default=float(os.environ.get("SIGNOFF_VREFH", "nan")))
+    model_params.add_run_arguments(parser)
     args = parser.parse_args(argv)
     try:
-        for name in ("dir", "header", "netlist", "corner"):
-            if not getattr(args, name):
-                raise BenchDataError(f"no {name}: run under signoff or give --{name}")
-        if not args.vrefh > 0:
-            raise BenchDataError("no positive --vrefh")
+        model_params.check_run_arguments(args)
         levels = parse_levels(args.levels)
         transistor, _ = extract_codes(read_table(args.data), args.vdd)
         if len(transistor) < len(levels):
@@ -94,10 +85,8 @@ def main(argv=None):
         os.makedirs(folder, exist_ok=True)
         if not os.path.exists(args.header):
             args.header = run_header(args.dir, os.path.join(folder, "header.spice"))
-        values, _ = model_params.parameters(args.corner, model_params.seed_of(args.seed, args.corner),
-                                            args.vrefh, args.header, args.netlist, folder)
         params = os.path.join(folder, "almsar_model.params")
-        model_params.write(params, values, f"corner {args.corner}, mismatch seed {args.seed or 'none'}")
+        model_params.model_file(args, folder, params)
         quiet = model_run.noiseless(params, os.path.join(folder, "noiseless.params"))
         rows = model_run.run("levels", quiet, os.path.join(folder, "levels.txt"), vrefh=args.vrefh,
                              levels=",".join(f"{level:g}" for level in levels))

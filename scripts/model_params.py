@@ -88,6 +88,11 @@ def simulate(name, deck, header, netlist, directory):
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if errors:
         raise BenchDataError(f"{name}: {errors[0]}")
+    return folder, printed(text, name)
+
+
+def printed(text, name):
+    """The 'name = number' lines of a program's output."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -96,7 +101,7 @@ def simulate(name, deck, header, netlist, directory):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise BenchDataError(f"{name}: unparsed figure {line.strip()!r}")
-    return folder, figures
+    return figures
 
 
 def figure(figures, name, deck):
@@ -164,29 +169,48 @@ def seed_of(text, corner):
     return 1 + sum(ord(char) for char in corner)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def model_file(args, blocks, output):
+    """Simulates the blocks in the folder blocks and writes the parameter
+    file output. Returns the values and the top-plate capacitance."""
+    values, total = parameters(args.corner, seed_of(args.seed, args.corner), args.vrefh,
+                               args.header, args.netlist, blocks)
+    write(output, values, f"corner {args.corner}, mismatch seed {args.seed or 'none'}")
+    return values, total
+
+
+# ----------------------------------------------------------------------------
+# Run arguments
+# ----------------------------------------------------------------------------
+def add_run_arguments(parser):
+    """The run's folder, header, netlist, corner, seed and VREFH, which
+    signoff passes in the environment."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"))
     parser.add_argument("--vrefh", type=float, default=float(os.environ.get("SIGNOFF_VREFH", "nan")))
+
+
+def check_run_arguments(args):
+    for name in ("dir", "header", "netlist", "corner"):
+        if not getattr(args, name):
+            raise BenchDataError(f"no {name}: run under signoff or give --{name}")
+    if not args.vrefh > 0:
+        raise BenchDataError("no positive --vrefh")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    add_run_arguments(parser)
     parser.add_argument("-o", "--output", default="almsar_model.params")
     args = parser.parse_args(argv)
     try:
-        for name in ("dir", "header", "netlist", "corner"):
-            if not getattr(args, name):
-                raise BenchDataError(f"no {name}: run under signoff or give --{name}")
-        if not args.vrefh > 0:
-            raise BenchDataError("no positive --vrefh")
-        values, total = parameters(args.corner, seed_of(args.seed, args.corner), args.vrefh,
-                                   args.header, args.netlist, args.dir)
+        check_run_arguments(args)
+        _, total = model_file(args, args.dir, os.path.join(args.dir, args.output))
     except BenchDataError as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1
-    output = os.path.join(args.dir, args.output)
-    write(output, values, f"corner {args.corner}, mismatch seed {args.seed or 'none'}")
     print(f"top_plate_pf = {total * 1e12:.4f}")
     return 0
 

@@ -151,12 +151,13 @@ def test_ideal_codes(stimulus, tmp_path):
 
 def test_ideal_ramp_with_offset(stimulus, tmp_path):
     out = tmp_path / "ramp.txt"
-    result = run_image(stimulus, f"+almsar_params={IDEAL}", "+mode=ramp", "+hits=2", f"+out={out}")
+    result = run_image(stimulus, f"+almsar_params={IDEAL}", "+mode=ramp", "+hits=2", "+overdrive=3",
+                       f"+out={out}")
     assert result.returncode == 0, result.stdout + result.stderr
     rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
-    assert len(rows) == 1028 * 2 + 1
-    assert float(rows[0][0]) == pytest.approx(-2 / 1024)
-    assert float(rows[-1][0]) == pytest.approx(1026 / 1024)
+    assert len(rows) == 1030 * 2 + 1
+    assert float(rows[0][0]) == pytest.approx(-3 / 1024)
+    assert float(rows[-1][0]) == pytest.approx(1027 / 1024)
     checked = 0
     for vin, plain, offset in rows:
         position = 1024 * float(vin)
@@ -165,7 +166,7 @@ def test_ideal_ramp_with_offset(stimulus, tmp_path):
         assert int(plain) == min(max(math.floor(position), 0), 1023), vin
         assert int(offset) == min(max(math.floor(position) + 16, 0), 1023), vin
         checked += 1
-    assert checked == 1028
+    assert checked == 1030
 
 
 @pytest.mark.parametrize("offset_lsb", [3, -3])

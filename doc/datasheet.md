@@ -82,8 +82,15 @@ The code of the sample taken in cycle 2 appears 12 cycles later, and OFS_EN, DOU
 
 PD high stops the frame at once, turns the bias, VCM divider and preamplifier off, and opens the sequencer's header. When PD falls, the bias cell starts with its precharge pulse without waiting for the clock, and an always-on cell releases the sequencer once its switched rail is within 5 % of VDDD. The sequencer's release synchroniser takes two CLK edges, and the first frame starts eight cycles later with the top plates already tracking. The timing is listed below.
 
-<!-- generated: wake timing -->
-<!-- end: wake timing -->
+| Step | CLK edges after PD falls | Time at 16 MHz |
+|---|---|---|
+| bias enable and precharge pulse | none, at once | 0 |
+| switched rail ready, sequencer pd released at a CLK edge | 1 | up to 62.5 ns |
+| release synchroniser, top plates start tracking | 2 more | 125 ns more |
+| first frame starts, already tracking | 8 more | 0.5 us more |
+| first DVALID | 14 more | 0.875 us more |
+
+The wake testbench releases PD just after a rising edge, the worst phase, and measures the DVALID of the first correct code at 1.5624 to 1.5625 us at the four corners against the limit of 2 us (table of section 5). VCM is within 0.3 mV of its final value at the first sampling instant.
 
 ## 5. Electrical characteristics
 

@@ -110,17 +110,17 @@ The power-up testbench gives the figures below. The routed rows are from `signof
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| early outputs, routed | at most 0 | TT_EARLY | SSC_EARLY | SSH_EARLY | 0 |
-| rail at 95 % to end of hold (ns), routed | at least 0 | TT_READY | SSC_READY | SSH_READY | 38.8 |
+| early outputs, routed | at most 0 | 0 | 0 | 0 | 0 |
+| rail at 95 % to end of hold (ns), routed | at least 0 | 33.6 | 24.4 | 25.4 | 38.8 |
 | rail at 95 % to end of hold (ns), synthesised | at least 0 | 35.0 | 24.6 | 26.8 | 41.8 |
-| VDDD droop (mV), routed | at most 12 | TT_DROOP | SSC_DROOP | SSH_DROOP | 9.60 |
+| VDDD droop (mV), routed | at most 12 | 7.66 | 5.99 | 5.01 | 9.60 |
 | VDDD droop (mV), synthesised | at most 12 | 6.87 | 4.88 | 4.50 | 7.57 |
-| rail drop, sequencer running (mV), routed | at most 60 | TT_DROP | SSC_DROP | SSH_DROP | 51.5 |
+| rail drop, sequencer running (mV), routed | at most 60 | 38.0 | 26.7 | 32.8 | 51.5 |
 | rail drop, sequencer running (mV), synthesised | at most 60 | 34.9 | 24.4 | 29.2 | 51.2 |
-| running current from VDDD (uA), routed | | TT_RUN | SSC_RUN | SSH_RUN | 35.8 |
+| running current from VDDD (uA), routed | | 22.3 | 19.7 | 20.0 | 35.8 |
 | running current from VDDD (uA), synthesised | | 11.8 | 10.1 | 10.5 | 21.0 |
 
-The routed sequencer draws about twice the running current of the synthesised netlist, because the real clock tree with its buffers, delay buffers and clock inverters switches on every edge. The rail drop is a peak at the clock edges, and its mean over the last 240 ns of the run is 1.7 mV at ff_hot. The decap fill sets the balance between the two power-up rows at ff_hot, and the clock buffers set the charge at each edge, as listed below for layouts of the same design with other settings (`signoff sim` as above). The droop is split into the header's turn-on, up to the end of the hold, and the first two cycles after it.
+The routed sequencer draws 1.7 to 2.0 times the running current of the synthesised netlist, because the real clock tree with its buffers, delay buffers and clock inverters switches on every edge. The rail drop is a peak at the clock edges, and its mean over the last 240 ns of the run is 1.7 mV at ff_hot. The decap fill sets the balance between the two power-up rows at ff_hot, and the clock buffers set the charge at each edge, as listed below for layouts of the same design with other settings (`signoff sim` as above). The droop is split into the header's turn-on, up to the end of the hold, and the first two cycles after it.
 
 | Utilisation | Clock buffers | Decap (pF) | Droop at turn-on (mV) | Droop after the hold (mV) | Rail drop (mV) |
 |---|---|---|---|---|---|

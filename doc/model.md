@@ -98,6 +98,7 @@ The plusargs are listed below.
 | +out=FILE | none | output file, plain text |
 | +vrefh=V | 1.0 | VREFH in volts |
 | +hits=N | 16 | ramp steps per LSB |
+| +overdrive=N | 32 | LSB that the ramp runs past each end, more than the largest comparator offset that the specification allows (25 LSB) |
 | +samples=N | 4096 | sine conversions |
 | +cycles=N | 2039 | sine periods over the record |
 | +amplitude_dbfs=A | -1 | sine amplitude relative to VREFH/2 |
@@ -107,7 +108,7 @@ The output formats are listed below. Lines that start with `#` carry the mode an
 
 | Mode | Conversions | Line |
 |---|---|---|
-| ramp | VIN from -2 LSB to 1026 LSB of VREFH in steps of 1/hits LSB, each value converted in two consecutive frames, first with OFS_EN low and then high | `vin_v code_without_offset code_with_offset` |
+| ramp | VIN from -overdrive to 1024 + overdrive LSB of VREFH in steps of 1/hits LSB, each value converted in two consecutive frames, first with OFS_EN low and then high | `vin_v code_without_offset code_with_offset` |
 | sine | VIN = VREFH/2 + A sin(2 pi cycles n / samples) at the sampling instant of frame n | `code` |
 | levels | one conversion for each fraction, offset off | `fraction code` |
 

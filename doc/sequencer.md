@@ -97,7 +97,7 @@ The signals of almsar_aon are listed below.
 
 The header gate falls through a resistor onto the header's gate and Miller capacitance, so VDDS rises at about HG/R over 0.3 pF, some 50 mV/ns, whatever decoupling the flow adds. The detector's latch node RB is pulled high in power-down and pulled down by a 1 uA NMOS when PD falls, against a PMOS gated by VDDS. Once RDY0 rises it turns the sensing path off, so a droop of the running rail cannot clear READY. The RC delay covers the last part of the rail's rise, because the detector fires below 95 % of VDDD.
 
-READY is taken at the next rising CLK edge, so the hold ends just after a rising edge at every corner and the release edge does not depend on how fast the rail comes up. The flip-flop is the only clocked element on VDDD. RQ sets the static latch L, which ends the hold and shuts the transmission gate, so CKG is pulled low a few gate delays after the edge that took READY and stays low until the next wake-up. The flip-flop's output is then held only by its capacitance, which no longer matters, because L holds the state statically. No node of the always-on cell moves while the converter runs, and no node on the CLK side of the gate floats. The always-on bench (benches/aon.sp, rows aon_hold and aon_clock_stopped) runs two wake-ups of the cell and the header with 6.3 pF on the rail and checks both.
+READY is taken at the next rising CLK edge, so the hold ends just after a rising edge at every corner and the release edge does not depend on how fast the rail comes up. The flip-flop is the only clocked element on VDDD. RQ sets the static latch L, which ends the hold and shuts the transmission gate, so CKG is pulled low a few gate delays after the edge that took READY and stays low until the next wake-up. The flip-flop's output is then held only by its capacitance, which no longer matters, because L holds the state statically. No node of the always-on cell moves while the converter runs, and no node on the CLK side of the gate floats. The always-on bench (benches/aon.sp, rows aon_hold and aon_clock_stopped) runs two wake-ups of the cell and the header with 9.1 pF on the rail and checks both.
 
 While PDI is high the sequencer's flip-flops are cleared through pd as its rail comes up, and the clamps hold every output that leaves the switched domain low, so the analog receivers and the output pins see a defined low while the rail is off or rising. When PDI falls, the release synchroniser inside almsar_seq lets go at the second rising CLK edge, exactly as it did after PD before. PRE follows pd and rises with the end of the hold.
 
@@ -140,7 +140,7 @@ In convert and offset PD falls at 195 ns, so READY rises between the rising edge
 The following points must hold when the sequencer goes through the OpenROAD flow.
 
 - The kit cells, the clock tree and the fill cells of almsar_seq sit on VDDS, which is a separate power net from VDDD. The header and almsar_aon are placed in the analog top level.
-- The rail load in the testbenches assumes about 120 sg13g2_decap_8 cells (4.8 pF at 40 fF each) and 1.5 pF of the sequencer's own cells (charge drawn by a supply ramp of the kit-cell netlist at tt). The rail's slew is set by the header's Miller capacitor, so a larger fill mainly adds inrush, but the power-up bench must be rerun on the routed netlist.
+- The standby and power-up testbenches take the routed netlist (build/flow/almsar_seq.spice, doc/flow.md) with its clock tree, its 274 decap cells and one wire capacitor a net. A supply ramp of that netlist alone at tt draws the charge of 9.1 pF, which the cosimulation view of the macro and the always-on testbench carry as one capacitor on VDDS. The first assumption, 4.8 pF of fill and 1.5 pF of cells, was replaced by this figure.
 - Nets that cross between the domains (PDI, CMP, CLK, RST_N, OFS_EN into the switched domain, and the 53 clamped outputs out of it) must carry no antenna diode. A diode to VDDS on a net that the powered side holds high would forward-bias while the rail is off and feed the rail. Antenna violations on these nets are fixed by layer changes.
 - The clamps assume that each output of the switched domain is driven by a kit cell of drive strength 1 or 2. A stronger driver needs a stronger clamp.
 
@@ -152,7 +152,7 @@ The cosimulation view, almsar_seq_rtl in spice/sequencer_cosim.spice, runs the c
 
 A deck that contains this view must not use .meas lines together with a run command in its control block. Batch ngspice then runs the transient twice, and the second Icarus instance in the same process finds no ports (the log shows "mismatched XSPICE/co-simulator input counts: 5/0"). Measures go in the control block after run.
 
-In the macro (spice/almsar.spice) the cosimulation view sits on the switched rail behind the transistor header and always-on cell, and a capacitor of 6.3 pF on VDDS stands for the kit-cell sequencer and the decap fill, so the wake, convert and offset benches see the rail ramp, the ready delay and the release of the hold as transistors. The bridges themselves still swing to the corner's VDDD.
+In the macro (spice/almsar.spice) the cosimulation view sits on the switched rail behind the transistor header and always-on cell, and a capacitor of 9.1 pF on VDDS stands for the routed sequencer and its decap fill, so the wake, convert and offset benches see the rail ramp, the ready delay and the release of the hold as transistors. The bridges themselves still swing to the corner's VDDD.
 
 The kit-cell view is written by `make synth` to build/synth/almsar_seq.spice. Yosys maps the RTL with the typical Liberty file, and synth/spice_netlist.py writes each instance with the pin order of the kit's own subcircuit and appends the kit subcircuits that are used. benches/macro_cells.spice places it behind the header and the always-on cell (almsar_logic) and adds the analog core (almsar_cells), for the standby and power-up benches.
 
@@ -193,12 +193,12 @@ The results below were obtained on this design.
 | directed RTL testbench (frame timing, codes, offset, wake-up, power-down, reset) | `make rtl-test` | 1998 passed, 0 failed |
 | same testbench on the mapped netlist with the kit's cell models | `make synth-test` | 1998 passed, 0 failed |
 | cosimulation, PD release and three frames, every corner | `signoff sim signoff/almsar.toml seq_cosim --corner C` | first DVALID 1.48 us after PD falls, 3 DVALID pulses, last code 682 with DOFS high as CMP and OFS_EN drive them (the same at tt after the pd input of the view changed, section 6) |
-| standby current of the kit-cell netlist alone on VDDD, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot |
-| current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | 14.5 uA at tt (convert_ua), CMP alternating, CLK straight onto the clock-gate pin |
+| standby current of the kit-cell netlist alone on VDDD, PD high, CLK running | `signoff sim signoff/almsar.toml standby_seq --corner C` | 4.86 uA at ff_hot, 0.22 uA at tt, 0.17 uA at ss_cold, 0.31 uA at ss_hot (synthesised netlist, before the flow; not rerun on the routed one) |
+| current of the kit-cell netlist alone over its first frame | `signoff sim signoff/almsar.toml seq_convert --corner tt` | 14.5 uA at tt (convert_ua), CMP alternating, CLK straight onto the clock-gate pin (synthesised netlist, before the flow; not rerun on the routed one) |
 | macro standby current, sequencer behind the header | `signoff sim signoff/almsar.toml standby --corner C` | 1.840 uA at ff_hot, 0.0187 uA at tt, 0.0010 uA at ss_cold, 0.0958 uA at ss_hot (section 5.2) |
 | power-up behind the header, kit-cell sequencer | `signoff sim signoff/almsar.toml powerup --corner C` | section 5.3 and the table below |
 | conversion with the header and always-on cell in the macro, PD at 195 ns | `signoff sim signoff/almsar.toml convert --corner tt` | residual_lsb 0.475 LSB, active_ua 113.05 uA, bridge_min_v -0.0335 V, the first frame at 895 ns as before |
-| always-on cell and header, two wake-ups, 6.3 pF on the rail | `signoff sim signoff/almsar.toml aon --corner C` | ready_to_hold_ns 35.1 (tt), 25.3 (ss_cold), 27.6 (ss_hot), 42.0 (ff_hot); CKG at most 3.0 mV after the hold (CI of commit f08bd72) |
+| always-on cell and header, two wake-ups, 9.1 pF on the rail | `signoff sim signoff/almsar.toml aon` | ready_to_hold_ns from 22.5 (ss_cold) to 40.1 (ff_hot); CKG at most 3.0 mV after the hold |
 | planted fault aon_hold_ignores_ready, hold without the ready latch | `signoff sim signoff/almsar.toml aon --corner ss_cold` on a copy with tests/faults/aon_hold_ignores_ready.patch applied | hold ends 1.1 ns after PD, ready_to_hold_ns -37.1, so aon_hold is missed; CI counts the fault caught. On the power-up bench at tt, with the cell before the ready latch, the same fault ended the hold 0.9 ns after PD, 27.2 ns before the rail was ready, with 18 outputs up to 0.84 V before release |
 
 The power-up bench prints the figures below at each corner. Early outputs count the 53 outputs of the switched domain that pass a quarter of VDDD before the sequencer's reset is released (PRE before the hold ends). The VDDD droop is taken behind 10 Ohm while the header turns on, the rail drop with the sequencer running, and the running current over the last eight cycles of the run, after release and before the first conversion.
