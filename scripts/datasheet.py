@@ -51,7 +51,8 @@ def read_rows(config):
 
 
 def read_table(path):
-    """Row name to its line of signoff's spec/table.md."""
+    """First cell of each line of signoff's spec/table.md (the row's about
+    text) to the whole line."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -148,7 +149,7 @@ def characteristics(rows, table, values):
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
-        entry = table.get(name)
+        entry = table.get(name) or table.get(row.get("about", ""))
         records = values.get(name, [])
         if entry is None or not records:
             lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row)} | | | | "
@@ -157,7 +158,9 @@ def characteristics(rows, table, values):
         typ = typical(records)
         least = min(value for _, value, _, _ in records)
         greatest = max(value for _, value, _, _ in records)
-        status = entry["Status"] + (" (stretch)" if row.get("stretch") else "")
+        status = entry["Status"]
+        if row.get("stretch") and "stretch" not in status:
+            status += " (stretch)"
         lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row)} | {number(least)} | "
                      f"{'' if typ is None else number(typ)} | {number(greatest)} | {row.get('unit', '')} | "
                      f"{source(row, records)} | {status} |")
@@ -174,13 +177,12 @@ def per_corner(rows, values):
         cells = []
         for corner in CORNERS:
             found = [value for where, value, _, _ in records if where.split()[0] == corner]
+            places = {where for where, _, _, _ in records if where.split()[0] == corner}
             if not found:
                 cells.append("")
-            elif len(found) == 1:
-                cells.append(number(found[0]))
-            else:
-                worst = max(found) if "max" in row else min(found)
-                cells.append(f"{number(worst)} ({len(found)})")
+                continue
+            worst = max(found) if "max" in row else min(found)
+            cells.append(number(worst) if len(places) == 1 else f"{number(worst)} ({len(places)})")
         lines.append(f"| {row['name']} | " + " | ".join(cells) + f" | {row.get('unit', '')} |")
     return lines
 

@@ -13,13 +13,14 @@ from convert_codes import BenchDataError  # noqa: E402
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| wake | at most 2 | 1.56 | us | ff_hot | 1.5 | 1.56 | met |
-| sndr | at least 56 | 58 | dB | ss_hot sample 2 | 58 | 60 | met |
+| release to code | at most 2 | 1.56 | us | ff_hot | 1.5 | 1.56 | met |
+| near Nyquist | at least 56 | 58 | dB | ss_hot sample 2 | 58 | 60 | met |
 """
 
 VALUES = """row,where,value,unit,netlist
 wake,tt,1.52,us,schematic
 wake,ss_cold,1.50,us,schematic
+wake,ff_hot,1.56,us,schematic
 wake,ff_hot,1.56,us,schematic
 sndr,tt sample 1,59.5,dB,schematic
 sndr,tt sample 2,60.0,dB,schematic
@@ -44,6 +45,7 @@ def test_characteristics_give_min_typ_max(tmp_path):
     cells = [cell.strip() for cell in wake.strip("|").split("|")]
     assert cells[2] == "at most 2"
     assert cells[3:6] == ["1.5", "1.52", "1.56"]
+    assert cells[8] == "met"
     sndr = next(line for line in lines if line.startswith("| sndr "))
     cells = [cell.strip() for cell in sndr.strip("|").split("|")]
     assert cells[3:6] == ["58", "59.8", "60"]
@@ -53,6 +55,8 @@ def test_characteristics_give_min_typ_max(tmp_path):
 def test_per_corner_takes_the_worst_sample_for_each_bound(tmp_path):
     _, values = write(tmp_path)
     lines = datasheet.per_corner(ROWS, values)
+    wake = next(line for line in lines if line.startswith("| wake "))
+    assert [cell.strip() for cell in wake.strip("|").split("|")][4] == "1.56"
     sndr = next(line for line in lines if line.startswith("| sndr "))
     cells = [cell.strip() for cell in sndr.strip("|").split("|")]
     assert cells[1] == "59.5 (2)"

@@ -68,65 +68,38 @@ The macro has the following pins. Logic pins swing between VSSD and VDDD.
 
 ## 3. Results
 
-The capacitor array is drawn, and every macro testbench (convert, wake, offset, standby, powerup) simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The table below gives each row at each corner, from the `signoff run` in `bash .ci/run` on a clean clone of commit f08bd72, with shared/ beside it and an empty HOME, which exited 0 with SIGNOFF OPEN for the converter (every failure on the pending list) and SIGNOFF PASS for the drawn array. The CI run of the commit before it (d8ed51c), whose standby and array testbenches still took the 0.5 ns step, printed the same figures for every other row. Rows of the specification come first, then the project's own rows.
+The capacitor array is drawn and every macro testbench simulates its extracted netlist (capacitance only). The sequencer is routed by the kit's stock OpenROAD flow, and the standby and power-up testbenches simulate the routed netlist as kit-cell transistors. The other blocks are schematics with estimated wire loads. DNL, INL and SNDR come from the real-number model with parameters simulated at the same corner and seed.
 
-| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| conversion, conversion_tt | convert.residual_lsb (LSB) | at most 2 | 0.475 | 0.436 | 0.475 | 0.475 |
-| wake | wake.first_code_us (us) | at most 2 | 1.5624 | 1.5624 | 1.5625 | 1.5625 |
-| standby_current | standby.supply_ua (uA) | at most 5 | 0.0187 | 0.0010 | 0.0958 | 1.840 |
-| active_current | convert.active_ua (uA) | at most 200 at tt | 132.0 | 104.0 | 126.4 | 174.2 |
-| offset_step_spread | offset.step_spread_lsb (LSB) | at most 0.25 at tt | 0.0199 | | | |
-| bias_startup | bias.powerup_us (us) | at most 1 | 0.040 | 0.043 | 0.069 | 0.041 |
-| bias_loop | bias.loop_gain | at most 0.8 | 0.528 | 0.537 | 0.545 | 0.538 |
-| logic_reset | logic.unknown_outputs | 0 | 0 | | | |
-| dnl, sndr, inl_corrected, model_agreement, logic_bench, flow rows | | | not built | | | |
-| bridge_min | convert.bridge_min_v (V) | at least -0.05 | -0.034 | -0.033 | -0.032 | -0.037 |
-| wake_vcm | wake.vcm_error_mv (mV) | at most 10 | 0.148 | 0.265 | 0.279 | 0.075 |
-| bias_vcm | bias.vcm_error_mv (mV) | at most 10 | 0.001 | 0.001 | 0.001 | 0.001 |
-| sampler_stress | sampler.stress_v (V) | at most 1.65 | 1.423 | 1.445 | 1.376 | 1.500 |
-| sampler_drive | sampler.boost_vdda | at least 0.85 | 0.906 | 0.910 | 0.910 | 0.891 |
-| sampler_turn_on | sampler.ton_ns (ns) | at most 5 | 0.63 | 1.02 | 1.02 | 0.44 |
-| comparator_pole | comparator.pole_mhz (MHz) | 45 to 110 | 73.5 | 64.3 | 66.0 | 83.0 |
-| comparator_noise | comparator.noise_lsb (LSB, estimate from .noise) | at most 0.17 | 0.101 | 0.077 | 0.139 | 0.142 |
-| comparator_gain | comparator.gain | at least 8 | 11.67 | 13.31 | 8.72 | 9.68 |
-| comparator_decision | comparator.decision_ns (ns) | at most 5 | 0.72 | 1.45 | 1.27 | 0.49 |
-| comparator_loop_margin | comparator.loop_margin_deg (deg) | at least 45 | 58.6 | 58.2 | 66.8 | 60.6 |
-| comparator_offset | comparator_offset.abs_offset_lsb (LSB), worst of 20 seeds | at most 25 at tt | 4.11 | | | |
-| aon_hold | aon.ready_to_hold_ns (ns) | at least 0 | 35.1 | 25.3 | 27.6 | 42.0 |
-| aon_clock_stopped | aon.ckg_after_hold_v (V) | at most 0.12 | 0.0022 | 0.0026 | 0.0030 | 0.0024 |
-| powerup_early | powerup.early_outputs | 0 | 0 | 0 | 0 | 0 |
-| powerup_ready | powerup.ready_to_release_ns (ns) | at least 0 | 35.0 | 24.6 | 26.8 | 41.8 |
-| powerup_droop | powerup.vddd_droop_mv (mV) | at most 12 | 6.87 | 4.88 | 4.50 | 7.57 |
-| powerup_rail_drop | powerup.rail_drop_mv (mV) | at most 60 | 34.9 | 24.4 | 29.2 | 51.2 |
-| offset_step_low, offset_step_high | offset.step_min_lsb, step_max_lsb (LSB) | 15 to 17 at tt | 16.37, 16.39 | | | |
-| offset_shift_low, offset_shift_high | offset.shift_min_lsb, shift_max_lsb (LSB) | 14 to 18 at tt | 16, 16 | | | |
-| offset_flag | offset.dofs_errors | 0 at tt | 0 | | | |
+The `signoff run` of signoff/almsar.toml in `bash .ci/run` on a clean clone of commit 65cecd2 (shared/ beside it, empty HOME) ended with SIGNOFF PASS: all 39 rows met at every corner and sample, and all six planted faults caught. The datasheet (doc/datasheet.md, section 5) lists every row at every corner from that run, and its main figures are below.
 
-The drawn array has its own configuration, signoff/cdac_array.toml, which the same CI run judged as follows (DRC, LVS and rows on the extracted array).
+| Row | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| conversion | convert.residual_lsb (LSB), transistors | at most 2 | 0.475 | tt, ss_hot, ff_hot |
+| wake | wake.first_code_us (us), transistors | at most 2 | 1.5625 | ss_hot |
+| standby_current | standby.supply_ua (uA), routed sequencer | at most 5 | 1.833 | ff_hot |
+| active_current | convert.active_ua (uA), transistors | at most 200 at tt | 132.0 | tt |
+| offset_step_spread | offset.step_spread_lsb (LSB), transistors | at most 0.25 at tt | 0.0199 | tt |
+| dnl | linearity.dnl_lsb (LSB), model, 20 samples | at most 0.9 | 0.500 | tt sample 1 |
+| sndr | linearity.sndr_db (dB), model, 5 samples a corner | at least 56 | 58.02 | ff_hot sample 4 |
+| inl_corrected (stretch) | linearity.inl_corrected_lsb (LSB), model, 20 samples | at most 0.5 | 0.345 | tt sample 5 |
+| model_agreement | convert.model_error_lsb (LSB) | at most 1 | 1 | tt, ss_hot, ff_hot |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0 | |
+| flow_setup, flow_hold | flow.setup_slack_ns, flow.hold_slack_ns (ns), slow and fast, 5 % derate | at least 0 | 3.833, 0.133 | |
+| flow_route | flow.route_violations | 0 | 0 | |
 
-| Row or check | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| array_dnl | array.dnl_lsb (LSB), no mismatch | at most 0.9 | 0.110 | 0.240 | 0.241 | 0.172 |
-| array_dnl_mismatch | array.dnl_lsb (LSB), worst of 20 seeds | at most 0.9 at tt | 0.376 | | | |
-| array_coupling | array.coupling_ff (fF) | at most 0.03 | 0.015 | | | |
-| drc, lvs | kit DRC deck, Magic and netgen | no error, match | pass | | | |
+The same CI run judged the drawn array in signoff/cdac_array.toml (DRC, LVS and its rows on the extracted array), which the datasheet also lists. The planted faults that it caught are the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset), the preamplifier loop without its compensation capacitor (comparator_loop_margin), the hold released without waiting for the ready latch (aon_hold), the drives of the 16-unit and 8-unit capacitors swapped (dnl), OFS_EN taken in the middle of a frame (logic_bench), and, in the array's configuration, the BRGM top-plate strap left out of the layout (lvs).
 
-The array measures 11898 um2. Its extracted figures and floorplan are in doc/cdac.md.
-
-The active current is judged at tt only, and the other corners are those that the same run printed. The same run caught all five planted faults: the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset), the preamplifier loop without its compensation capacitor (comparator_loop_margin), the hold released without waiting for the ready latch (aon_hold), and the BRGM top-plate strap left out of the layout (lvs of cdac_array). The block testbenches were also run at eight crossed corners outside CI (doc/corners.md).
-
-The sign-off runs of that CI took 153.1 CPU-minutes in all (137.6 for signoff/almsar.toml, 15.4 for signoff/cdac_array.toml), and the whole CI 26.5 minutes of wall time on 8 cores. A further CI run on a clean clone of d87eab5, which adds only this README, signoff/pending and doc/ to f08bd72, printed the same figures for every row with 136.5 CPU-minutes (126.8 and 9.7) and 23.2 minutes of wall time, and the CI run of d8ed51c, with the same macro testbenches, took 143.6 CPU-minutes and 24.8 minutes. CPU times of the same simulations thus vary by about 10 % from run to run here. The sign-off of the first cut (commit aef6440) took 122.7 CPU-minutes on the same machine on the same day (125.6 in an earlier measurement), and the merged design took 197.5 CPU-minutes in CI before the ready clock was stopped and the step settings changed. The sum has come down by about a quarter but is still above the first cut's, so ci_cost stays in signoff/pending with its three recorded attempts (doc/failures/ci-time-out.md): KLU with a 5 ns step ceiling, the ready clock of the always-on cell stopped once READY is taken, and xtrtol = 3 in the macro testbenches. A machine with two cores would need 70 to 77 minutes for the sign-off at this machine's speed.
+That CI run took 237.1 CPU-minutes for both sign-off runs (225.8 for signoff/almsar.toml, 11.3 for signoff/cdac_array.toml) and 61.4 minutes of wall time on 8 cores. While its planted faults and the array's configuration ran, a `signoff run --release` of the same commit shared the machine, which lengthens both. The sum before the model, the linearity testbench and the routed sequencer was 136.5 to 153.1 CPU-minutes, and the first cut's 122.7. The linearity testbench adds 35 runs of about one CPU-minute each, the planted fault drive_swap reruns its 20 samples one after another, convert runs the model's block simulations at each corner, and the power-up testbench takes 10 to 11.5 CPU-minutes a corner on the routed netlist. A machine with two cores would need about two hours for the sign-off at this machine's speed, the limit of CI, so ci_cost stays in signoff/pending (doc/failures/ci-time-out.md).
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
-The sequencer maps to 35 flip-flops (sg13g2_dfrbpq_1) and 143 other cells, two sg13g2_lgcp_1 clock gates among them, with no other latch (`make synth`, typical Liberty). In conversion it draws 14.5 uA from its switched rail at tt (seq_convert, one `signoff sim` at tt, which CI does not run because no row holds it).
+The sequencer maps to 35 flip-flops (sg13g2_dfrbpq_1) and 138 other cells, two sg13g2_lgcp_1 clock gates among them, with no other latch (`make synth`, typical Liberty). Placed and routed, with its clock tree, output buffers and hold buffers, it holds 317 cells and 274 decap cells in a block of 126.2 x 126.2 um (doc/flow.md).
 
 ![Drawn capacitor array](doc/cdac_array.png)
 
 ## 4. Tools and set-up
 
-The project needs the sign-off command `signoff`, which runs the testbenches at the corners of signoff/almsar.limits.toml and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3 with pytest, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
+The project needs the sign-off command `signoff`, which runs the testbenches at the corners of signoff/almsar.limits.toml and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), KLayout, Python 3 with NumPy and pytest (and matplotlib for the datasheet plots only), and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
 
 On a fresh machine, one conversion run at the typical corner (eight levels and six upper-segment edges) is
 
@@ -140,8 +113,13 @@ The project's own tests (measurement scripts, RTL testbenches on the RTL and on 
 
     make test
 
-The drawn array (build/layout/cdac_array.gds and doc/cdac_array.png) is written by `make layout`, which `make all` includes. The block testbenches at crossed corners run with `make crossed` outside CI (about one CPU-hour), and their results are in doc/corners.md.
+The drawn array (build/layout/cdac_array.gds and doc/cdac_array.png) is written by `make layout`, and the routed sequencer (build/flow, doc/flow.md) by `make flow-spice`, both of which `make all` includes. The real-number model is built by `make model`. A chip-level testbench chip_tb.sv that instantiates almsar_model runs it alone in Icarus with a parameter file as follows (doc/model.md, section 5).
+
+    iverilog -g2012 -s chip_tb -o chip_tb.vvp chip_tb.sv model/almsar_model.sv rtl/almsar_seq.sv rtl/sg13g2_cells.sv
+    vvp -N chip_tb.vvp +almsar_params=FILE
+
+The file tests/cases/model_ideal.params holds ideal weights without noise, and every linearity run of a sign-off leaves the parameter file of its corner and seed in its folder (almsar_model.params). The datasheet's tables and plots are written by scripts/datasheet.py from the spec/ folders of a `signoff run` and one linearity run folder. The block testbenches at crossed corners run with `make crossed` outside CI (about one CPU-hour), and their results are in doc/corners.md.
 
 ## 5. Status
 
-The whole converter converts at every corner on transistors, with the capacitor array drawn and simulated from its extraction, and the sequencer behind its header. The real-number model, the linearity testbench, the logic bench around the model, the sequencer flow and the datasheet are not built yet. The design review and its coverage are in doc/design_review.rst, and each design failure met so far has a short note in doc/failures/.
+The whole converter converts at every corner on transistors, with the capacitor array drawn and simulated from its extraction and the sequencer routed behind its header. The real-number model carries linearity, its logic bench and the flow are in sign-off, and the datasheet is doc/datasheet.md. Both configurations end with SIGNOFF PASS in CI, and signoff/pending lists what is still open: the CPU cost of CI, a crossed corner at which the power-up testbench stops, a transistor testbench of power-down entry, and the comparator testbench's LSB scale. The design review and its coverage are in doc/design_review.rst, and each design failure met so far has a short note in doc/failures/.

@@ -94,26 +94,125 @@ The wake testbench releases PD just after a rising edge, the worst phase, and me
 
 ## 5. Electrical characteristics
 
-The table below lists every row of the specification and the project's own rows over the four corners (tt at 1.20 V and 27 C, ss at 1.08 V and -40 C, ss at 1.08 V and 125 C, ff at 1.32 V and 125 C, with the kit's worst-case and best-case passive corners), as the last `signoff run` of signoff/almsar.toml printed them. Min and Max are over corners and samples, and Typ is the value at tt (the mean of the tt samples for a sampled row). Source says whether the figure comes from the transistors, the real-number model or the logic.
+The table below lists every row of the specification and the project's own rows over the four corners (tt at 1.20 V and 27 C, ss at 1.08 V and -40 C, ss at 1.08 V and 125 C, ff at 1.32 V and 125 C, with the kit's worst-case and best-case passive corners), as the `signoff run` of signoff/almsar.toml in .ci/run printed them on a clean clone of commit 65cecd2, which ended with SIGNOFF PASS. Min and Max are over corners and samples, and Typ is the value at tt (the mean of the tt samples for a sampled row). Source says whether the figure comes from the transistors, the real-number model or the logic. Every macro testbench simulates the extracted capacitor array and the other analog blocks as schematics, although signoff's status reads "on the schematic". The tables between the generated markers are written by scripts/datasheet.py from that run's spec/table.md and spec/values.csv.
 
 <!-- generated: almsar characteristics -->
+| Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| conversion_tt | eight fixed levels, worst code error after a straight-line fit, typical corner | at most 2 | 0.475 | 0.475 | 0.475 | LSB | transistors | met on the schematic |
+| conversion | eight fixed levels, worst code error after a straight-line fit | at most 2 | 0.436 | 0.475 | 0.475 | LSB | transistors | met on the schematic |
+| wake | power-down release to the first correct code | at most 2 | 1.56 | 1.56 | 1.56 | us | transistors | met on the schematic |
+| standby_current | power-down current of VDDA and VDDD, sequencer cells as transistors | at most 5 | 0.00106 | 0.0242 | 1.83 | uA | transistors | met on the schematic |
+| active_current | VDDA and VREFH current at 1 MS/s | at most 200.0 | 132.0 | 132.0 | 132.0 | uA | transistors | met on the schematic |
+| offset_step_spread | spread of the test-offset top-plate step over the eight levels | at most 0.25 | 0.0199 | 0.0199 | 0.0199 | LSB | transistors | met on the schematic |
+| dnl | worst DNL before any trim, fixed-seed capacitor mismatch | at most 0.9 | 0.312 | 0.4 | 0.5 | LSB | model, 20 samples | met on the schematic |
+| sndr | SNDR near Nyquist with kT/C and comparator noise from .noise | at least 56 | 58 | 59.1 | 59.6 | dB | model, 20 samples | met on the schematic |
+| inl_corrected | INL after MSB-segment correction from offset-pair estimates | at most 0.5 | 0.255 | 0.299 | 0.345 | LSB | model, 20 samples | met on the schematic (stretch) |
+| model_agreement | model code against transistor code at each of the eight levels | at most 1 | 0 | 1 | 1 | LSB | model | met on the schematic |
+| bias_startup | supply ramp end to bias current within 5 % of its final value | at most 1 | 0.0404 | 0.0404 | 0.0688 | us | transistors | met on the schematic |
+| bias_loop | peak magnitude of the constant-gm loop gain | at most 0.8 | 0.528 | 0.528 | 0.545 |  | transistors | met on the schematic |
+| logic_bench | failed checks of the self-checking bench around the model | at most 0 | 0 | 0 | 0 |  | logic | met |
+| logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | logic | met |
+| flow_setup | worst setup slack, slow and fast corners, 5 % derate | at least 0 | 3.83 | 3.83 | 3.83 | ns | logic | met |
+| flow_hold | worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.133 | 0.133 | 0.133 | ns | logic | met |
+| flow_route | violations left after detailed routing | at most 0 | 0 | 0 | 0 |  | logic | met |
+| bridge_min | lowest BRGM voltage over the conversions, so the reset switch never conducts | at least -0.05 | -0.0372 | -0.0336 | -0.0322 | V | transistors | met on the schematic |
+| wake_vcm | VCM at the first sampling instant after release against its final value | at most 10 | 0.0746 | 0.148 | 0.279 | mV | transistors | met on the schematic |
+| bias_vcm | VCM against its final value 0.75 us after EN rises, top plates switched on | at most 10 | 0.0011 | 0.0011 | 0.0014 | mV | transistors | met on the schematic |
+| sampler_stress | largest voltage between two terminals of a thin-oxide device, sampling-switch gate-bulk aside | at most 1.65 | 1.38 | 1.42 | 1.5 | V | transistors | met on the schematic |
+| sampler_drive | smallest VBOOST - VIN while on, as a fraction of VDDA | at least 0.85 | 0.891 | 0.906 | 0.91 |  | transistors | met on the schematic |
+| sampler_turn_on | TRACK rising to VBOOST at 90 % of its settled value | at most 5 | 0.444 | 0.635 | 1.02 | ns | transistors | met on the schematic |
+| comparator_pole | preamplifier output pole, loaded by the latch | 45 to 110.0 | 64.3 | 73.5 | 83 | MHz | transistors | met on the schematic |
+| comparator_noise | input-referred noise of preamplifier and latch, an estimate from .noise | at most 0.17 | 0.0771 | 0.101 | 0.142 | LSB | transistors | met on the schematic |
+| comparator_gain | preamplifier differential gain, loaded by the latch | at least 8 | 8.72 | 11.7 | 13.3 |  | transistors | met on the schematic |
+| comparator_decision | clock to decision for 0.25 LSB at the preamplifier input, worse sign | at most 5 | 0.495 | 0.717 | 1.45 | ns | transistors | met on the schematic |
+| comparator_loop_margin | phase margin of the preamplifier's reference-current loop, from two AC current injections | at least 45 | 58.2 | 58.6 | 66.8 | deg | transistors | met on the schematic |
+| comparator_offset | input-referred offset of preamplifier and latch as a code shift, worst of the samples. The lowest level (0.0442 VREFH, code 45.3) must stay 20 codes above 0 and the highest with the test offset (0.9186 VREFH plus 16, code 956.6) 20 codes below 1023, so the limit is min(45.3 - 20, 1003 - 956.6) = 25 LSB | at most 25 | 0.0575 | 1.54 | 4.11 | LSB | transistors, 20 samples | met on the schematic |
+| aon_hold | switched rail at 95 % of VDDD to the end of the hold, smaller of two wake-ups of the always-on cell and the header | at least 0 | 22.5 | 32.8 | 40.1 | ns | transistors | met on the schematic |
+| aon_clock_stopped | highest level of the ready flip-flop's clock from 1 ns after the hold ends until PD rises, a tenth of the lowest VDDD | at most 0.12 | 0.00222 | 0.00222 | 0.00302 | V | transistors | met on the schematic |
+| powerup_early | sequencer outputs above a quarter of VDDD before its reset is released, PRE before the hold ends | at most 0 | 0 | 0 | 0 |  | transistors | met on the schematic |
+| powerup_ready | switched rail at 95 % of VDDD to the end of the hold | at least 0 | 24.4 | 33.6 | 38.8 | ns | transistors | met on the schematic |
+| powerup_droop | VDDD droop behind 10 Ohm while the header turns on, 1 % of VDDD | at most 12 | 5.01 | 7.66 | 9.6 | mV | transistors | met on the schematic |
+| powerup_rail_drop | switched rail below VDDD with the sequencer running, 5 % of VDDD | at most 60 | 26.7 | 38 | 51.5 | mV | transistors | met on the schematic |
+| offset_step_low | smallest TOPR step of the test offset over the eight levels, nominal 16 LSB | at least 15 | 16.4 | 16.4 | 16.4 | LSB | transistors | met on the schematic |
+| offset_step_high | largest TOPR step of the test offset over the eight levels, nominal 16 LSB | at most 17 | 16.4 | 16.4 | 16.4 | LSB | transistors | met on the schematic |
+| offset_shift_low | smallest code shift from the test offset, same level converted without it | at least 14 | 16 | 16 | 16 | LSB | transistors | met on the schematic |
+| offset_shift_high | largest code shift from the test offset, same level converted without it | at most 18 | 16 | 16 | 16 | LSB | transistors | met on the schematic |
+| offset_flag | frames whose DOFS disagrees with OFS_EN at cycle 0 | at most 0 | 0 | 0 | 0 |  | transistors | met on the schematic |
 <!-- end: almsar characteristics -->
 
-The drawn capacitor array has its own configuration, signoff/cdac_array.toml, with DRC, LVS and rows on the extracted array.
+The drawn capacitor array has its own configuration, signoff/cdac_array.toml, with DRC, LVS and rows on the extracted array. The same CI run found no DRC error and an LVS match, and gave the figures below.
 
 <!-- generated: cdac_array characteristics -->
+| Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| array_dnl | worst DNL of the main CDAC from the extracted element weights, no mismatch | at most 0.9 | 0.11 | 0.11 | 0.241 | LSB | transistors, extracted array | met |
+| array_coupling | largest extracted coupling of BM31 to BM35 to TOPM or TOPR, or of BRGM to TOPR | at most 0.03 | 0.0152 | 0.0152 | 0.0152 | fF | transistors, extracted array | met |
+| array_dnl_mismatch | worst DNL of the main CDAC from the simulated element weights with the kit's capacitor mismatch | at most 0.9 | 0.151 | 0.222 | 0.376 | LSB | transistors, extracted array, 20 samples | met |
 <!-- end: cdac_array characteristics -->
+
+The array's figures at each corner are listed below.
+
+<!-- generated: cdac_array corners -->
+| Row | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| array_dnl | 0.11 | 0.24 | 0.241 | 0.172 | LSB |
+| array_coupling | 0.0152 |  |  |  | fF |
+| array_dnl_mismatch | 0.376 (20) |  |  |  | LSB |
+<!-- end: cdac_array corners -->
 
 Each figure at each corner is listed below, with the worst sample and the number of samples in brackets for a sampled row.
 
 <!-- generated: almsar corners -->
+| Row | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| conversion_tt | 0.475 |  |  |  | LSB |
+| conversion | 0.475 | 0.436 | 0.475 | 0.475 | LSB |
+| wake | 1.56 | 1.56 | 1.56 | 1.56 | us |
+| standby_current | 0.0242 | 0.00106 | 0.107 | 1.83 | uA |
+| active_current | 132.0 |  |  |  | uA |
+| offset_step_spread | 0.0199 |  |  |  | LSB |
+| dnl | 0.5 (20) |  |  |  | LSB |
+| sndr | 58.7 (5) | 59 (5) | 58.2 (5) | 58 (5) | dB |
+| inl_corrected | 0.345 (20) |  |  |  | LSB |
+| model_agreement | 1 | 0 | 1 | 1 | LSB |
+| bias_startup | 0.0404 | 0.0426 | 0.0688 | 0.0412 | us |
+| bias_loop | 0.528 | 0.537 | 0.545 | 0.538 |  |
+| logic_bench | 0 |  |  |  |  |
+| logic_reset | 0 |  |  |  |  |
+| flow_setup | 3.83 |  |  |  | ns |
+| flow_hold | 0.133 |  |  |  | ns |
+| flow_route | 0 |  |  |  |  |
+| bridge_min | -0.0336 | -0.0333 | -0.0322 | -0.0372 | V |
+| wake_vcm | 0.148 | 0.265 | 0.279 | 0.0746 | mV |
+| bias_vcm | 0.0011 | 0.0014 | 0.0013 | 0.0011 | mV |
+| sampler_stress | 1.42 | 1.44 | 1.38 | 1.5 | V |
+| sampler_drive | 0.906 | 0.91 | 0.91 | 0.891 |  |
+| sampler_turn_on | 0.635 | 1.02 | 1.02 | 0.444 | ns |
+| comparator_pole | 73.5 | 64.3 | 66 | 83 | MHz |
+| comparator_noise | 0.101 | 0.0771 | 0.139 | 0.142 | LSB |
+| comparator_gain | 11.7 | 13.3 | 8.72 | 9.68 |  |
+| comparator_decision | 0.717 | 1.45 | 1.27 | 0.495 | ns |
+| comparator_loop_margin | 58.6 | 58.2 | 66.8 | 60.6 | deg |
+| comparator_offset | 4.11 (20) |  |  |  | LSB |
+| aon_hold | 32.8 | 22.5 | 24.2 | 40.1 | ns |
+| aon_clock_stopped | 0.00222 | 0.00258 | 0.00302 | 0.00238 | V |
+| powerup_early | 0 | 0 | 0 | 0 |  |
+| powerup_ready | 33.6 | 24.4 | 25.4 | 38.8 | ns |
+| powerup_droop | 7.66 | 5.99 | 5.01 | 9.6 | mV |
+| powerup_rail_drop | 38 | 26.7 | 32.8 | 51.5 | mV |
+| offset_step_low | 16.4 |  |  |  | LSB |
+| offset_step_high | 16.4 |  |  |  | LSB |
+| offset_shift_low | 16 |  |  |  | LSB |
+| offset_shift_high | 16 |  |  |  | LSB |
+| offset_flag | 0 |  |  |  |  |
 <!-- end: almsar corners -->
 
 ## 6. Linearity
 
 DNL, INL and SNDR come from the real-number model (doc/model.md), whose parameters are simulated at the same corner and mismatch seed by the linearity bench: element weights from a transient of the extracted array through cdac_drive with the kit's capacitor mismatch, comparator offset from the comparator offset testbench, comparator noise from .noise with the real bias cell, and kT/C from the sampled capacitance. Transient devices are noiseless in ngspice, so the noise is an estimate from .noise. DNL and INL come from a code-density test of a slow ramp with 16 hits a code, and SNDR from 4096 samples of a coherent sine of 2039 cycles at -1 dBFS, noise included.
 
-The plots below are from one linearity run.
+Over 20 mismatch samples at tt the worst DNL is 0.31 to 0.50 LSB against the limit of 0.9 LSB. SNDR is 58.0 to 59.6 dB over the four corners with five samples each, against at least 56 dB, and the lowest is at ff_hot, where the comparator noise is largest. At tt the model carries 0.129 LSB rms of comparator noise and 0.119 LSB of kT/C noise in input LSB, and 0.18 LSB and 0.14 LSB at ff_hot. The plots below are from the linearity run at tt, sample 1, of the same CI run.
 
 ![DNL and INL](plots/dnl_inl.png)
 
@@ -123,7 +222,7 @@ The plots below are from one linearity run.
 
 The offset capacitor is the 16-unit capacitor of the reference-side array, behind a replica of the main bridge, so its step at the comparator matches the main array's 16-unit capacitor with both parasitic networks matched by construction. It switches after sampling while both top plates rest at VCM, so the step does not depend on the input level. The offset testbench measures the top-plate step at eight levels and the code shift of each level.
 
-A code pair is one input converted twice, once with OFS_EN low and once with it high. The pairs feed the segmented INL estimate of the paper on a complete on-chip ADC BIST solution based on the USER-SMILE segmented stimulus error identification algorithm (sections II and III.B). For this converter the MSB segment is the upper five bits, the unary CDAC, and the LSB segment the lower five bits, the binary CDAC. The offset is estimated as the mean code difference, the errors of both segments follow from the decoupled least-squares solution, and the MSB-segment errors are then removed from the code-density INL. The INL left after that correction is the row inl_corrected, a stretch row that gates nothing. The plot below shows one run.
+A code pair is one input converted twice, once with OFS_EN low and once with it high. The pairs feed the segmented INL estimate of the paper on a complete on-chip ADC BIST solution based on the USER-SMILE segmented stimulus error identification algorithm (sections II and III.B). For this converter the MSB segment is the upper five bits, the unary CDAC, and the LSB segment the lower five bits, the binary CDAC. The offset is estimated as the mean code difference, the errors of both segments follow from the decoupled least-squares solution, and the MSB-segment errors are then removed from the code-density INL. The INL left after that correction is the row inl_corrected, a stretch row that gates nothing. It is 0.26 to 0.35 LSB over the 20 samples at tt, against 0.5 LSB, and the offset estimated from the pairs is 16.0 LSB. The offset testbench gives a top-plate step of 16.37 to 16.39 LSB over the eight levels (spread 0.0199 LSB) and a code shift of 16 at every level. The plot below shows the run at tt, sample 1.
 
 ![USER-SMILE estimate](plots/user_smile.png)
 
@@ -137,7 +236,15 @@ The capacitor array is drawn by layout/cdac_array.py from the kit's cmim cells a
 
 ![Capacitor array](cdac_array.png)
 
+The array cell measures 11,898 um2. The sequencer is placed and routed by the kit's stock OpenROAD flow in a block of 126.2 x 126.2 um (15,916 um2) with 274 decap cells on its switched rail and no antenna diode, and its routed netlist with wire capacitance is what the standby and power-up testbenches simulate (doc/flow.md). The flow's timing figures are rows of the table in section 5.
+
 ## 10. Not met
 
-<!-- generated: pending -->
-<!-- end: pending -->
+The items below are not met or not built. Each stands in signoff/pending with its reason, and CI prints that list.
+
+| Item | State |
+|---|---|
+| ci_cost | The sign-off runs take more CPU time than the first cut's 122.7 CPU-minutes (doc/failures/ci-time-out.md gives the figures and the attempts). |
+| crossed_powerup | At ss, -40 C and 1.32 V, a crossed corner outside CI, the power-up testbench stops with 'timestep too small' while the rail comes up (doc/corners.md). |
+| powerdown_entry | No transistor testbench yet asserts PD while the sequencer runs behind the header. The logic bench and the RTL testbench cover it in logic only. |
+| comparator_noise_scale | The comparator testbench refers its noise to a 0.93 mV LSB at the top plates, where the extracted array gives 0.729 mV, so its row understates the noise. The linearity testbench takes the noise in volts, and the row sndr is met at every corner (doc/failures/comparator-noise-scale.md). |

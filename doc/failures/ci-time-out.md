@@ -57,3 +57,22 @@ With the ready clock stopped, the wake testbench at tt took 53297 iterations wit
 ## Step ceiling of the kit-cell testbenches
 
 The standby, power-up and array testbenches ran with ngspice's default maximum step, the 0.5 ns print step. With a 5 ns ceiling (`signoff sim` of each at the four corners, the array also with its 20 samples) standby_current moved by at most 0.0005 uA and array_dnl by at most 0.0075 LSB (0.1057 to 0.1097 at tt, the worst sample 0.3719 to 0.3761), far inside a tenth of their margins, and the array runs took 27 % less CPU time. Both testbenches keep the ceiling. The power-up testbench stopped at ss_cold with 'timestep too small' at 334.5 ns, when the sequencer leaves reset, so it keeps the 0.5 ns step.
+
+## Cost of the model, the linearity testbench and the routed sequencer
+
+The CI run of commit 65cecd2 took 237.1 CPU-minutes for both sign-off runs (225.8 and 11.3) and 61.4 minutes of wall time. A `signoff run --release` of the same commit ran beside its planted faults and the array's configuration, so part of that time is inflated by the shared machine. The additions are the following.
+
+| Part | CPU time |
+|---|---|
+| linearity, 35 runs (20 samples at tt, 5 at each other corner) | about 53 s a run alone at tt: array transient 25 s, comparator offset 11 s, comparator and kT/C noise 5 s, model ramp 10 to 15 s, sine 2 s |
+| planted fault drive_swap, the row dnl again at 20 samples, one run at a time | about 20 minutes |
+| model agreement in convert, the same three block decks at each corner | about 35 s a corner |
+| power-up testbench on the routed netlist with its clock tree, decap cells and wire capacitance | 610 to 690 s a corner, about twice the synthesised netlist's |
+
+The following was tried in this step.
+
+- The array testbench with one element step every 10 ns in place of 20 ns accepted nearly as many time points (1705 against 1765 printed rows), because the edges set the step, and moved weights by up to 0.05 LSB. It was not adopted.
+- reltol = 1e-3 in the array testbench cut its analysis from 22.2 to 12.6 s, but moved element weights by up to 0.049 LSB from a reltol = 1e-5 reference, where reltol = 1e-4 moves them by 0.0065 LSB. It was not adopted, because the error is as large as the capacitor mismatch that the testbench measures.
+- The sequencer's thermometer decode as a shift cut the model's ramp from 22.4 to 25.4 s to 9.7 s (doc/failures/model-ramp-time.md). It was adopted, with the RTL, mapped-netlist and logic testbenches unchanged.
+
+A machine with two cores would need about two hours for the sign-off at this machine's speed, the whole of CI's limit. The largest parts that remain are convert (about 12 CPU-minutes a corner), offset (about 15), the power-up testbench on the routed netlist, the 35 linearity runs and the planted fault drive_swap.
