@@ -222,7 +222,7 @@ Over 20 mismatch samples at tt the worst DNL is 0.31 to 0.50 LSB against the lim
 
 The offset capacitor is the 16-unit capacitor of the reference-side array, behind a replica of the main bridge, so its step at the comparator matches the main array's 16-unit capacitor with both parasitic networks matched by construction. It switches after sampling while both top plates rest at VCM, so the step does not depend on the input level. The offset testbench measures the top-plate step at eight levels and the code shift of each level.
 
-A code pair is one input converted twice, once with OFS_EN low and once with it high. The pairs feed the segmented INL estimate of the paper on a complete on-chip ADC BIST solution based on the USER-SMILE segmented stimulus error identification algorithm (sections II and III.B). For this converter the MSB segment is the upper five bits, the unary CDAC, and the LSB segment the lower five bits, the binary CDAC. The offset is estimated as the mean code difference, the errors of both segments follow from the decoupled least-squares solution, and the MSB-segment errors are then removed from the code-density INL. The INL left after that correction is the row inl_corrected, a stretch row that gates nothing. It is 0.26 to 0.35 LSB over the 20 samples at tt, against 0.5 LSB, and the offset estimated from the pairs is 16.0 LSB. The offset testbench gives a top-plate step of 16.37 to 16.39 LSB over the eight levels (spread 0.0199 LSB) and a code shift of 16 at every level. The plot below shows the run at tt, sample 1.
+A code pair is one input converted twice, once with OFS_EN low and once with it high. The pairs feed the segmented INL estimate of the paper on a complete on-chip ADC BIST solution based on the USER-SMILE segmented stimulus error identification algorithm (sections II and III.B). For this converter the MSB segment is the upper five bits, the unary CDAC, and the LSB segment the lower five bits, the binary CDAC. The offset is estimated as the mean code difference, the errors of both segments follow from the decoupled least-squares solution, and the MSB-segment errors are then removed from the code-density INL. The INL left after that correction is the row inl_corrected, a stretch row that gates nothing. It is 0.26 to 0.35 LSB over the 20 samples at tt, against 0.5 LSB, and the offset estimated from the pairs is 16.0 LSB. The offset testbench gives a top-plate step of 16.37 to 16.39 LSB over the eight levels (spread 0.0199 LSB) and a code shift of 16 at every level. The plot below shows the run at tt, sample 1. A straight line in the MSB-segment estimate cannot be told from a small error of the estimated offset, so the estimate is drawn with its line, and the corrected INL has its own best line removed.
 
 ![USER-SMILE estimate](plots/user_smile.png)
 
