@@ -70,7 +70,7 @@ The macro has the following pins. Logic pins swing between VSSD and VDDD.
 
 The capacitor array is drawn and every macro testbench simulates its extracted netlist (capacitance only). The sequencer is routed by the kit's stock OpenROAD flow, and the standby and power-up testbenches simulate the routed netlist as kit-cell transistors. The other blocks are schematics with estimated wire loads. DNL, INL and SNDR come from the real-number model with parameters simulated at the same corner and seed.
 
-The `signoff run` of signoff/almsar.toml in `bash .ci/run` on a clean clone of commit 65cecd2 (shared/ beside it, empty HOME) ended with SIGNOFF PASS: all 39 rows met at every corner and sample, and all six planted faults caught. The datasheet (doc/datasheet.md, section 5) lists every row at every corner from that run, and its main figures are below.
+The `signoff run` of signoff/almsar.toml in `bash .ci/run` on a clean clone of commit 65cecd2 (shared/ beside it, empty HOME) ended with SIGNOFF PASS: all 39 rows met at every corner and sample, and all six planted faults caught. A `signoff run signoff/almsar.toml --release` of the same commit, run once in a second clone, also ended with SIGNOFF PASS (39 of 39 rows, 6 of 6 faults). The project's own open items in signoff/pending are not items that signoff judges, so that verdict does not cover them. The datasheet (doc/datasheet.md, section 5) lists every row at every corner from the CI run, and its main figures are below.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
