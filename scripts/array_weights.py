@@ -33,10 +33,14 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6, "m": 1e-3}
 # ----------------------------------------------------------------------------
 # Weights and DNL
 # ----------------------------------------------------------------------------
+def plates(columns):
+    """Time and TOPM - TOPR of the bench's record."""
+    return column(columns, "time"), [m - r for m, r in zip(column(columns, "topm"), column(columns, "topr"))]
+
+
 def weights(columns):
     """Weight of each element in volts at the top plates, by element index."""
-    time = column(columns, "time")
-    difference = [m - r for m, r in zip(column(columns, "topm"), column(columns, "topr"))]
+    time, difference = plates(columns)
     result = [0.0] * len(ORDER)
     for k, element in enumerate(ORDER):
         edge = FIRST + k * PERIOD
@@ -50,8 +54,7 @@ def weights(columns):
 
 def offset_weight(columns):
     """Weight of the reference-side offset element in volts at the top plates."""
-    time = column(columns, "time")
-    difference = [m - r for m, r in zip(column(columns, "topm"), column(columns, "topr"))]
+    time, difference = plates(columns)
     if time[-1] < OFFSET_EDGE + SETTLED:
         raise BenchDataError("the record ends before the offset step has settled")
     step = value_at(time, difference, OFFSET_EDGE + SETTLED) - value_at(time, difference, OFFSET_EDGE - BEFORE)

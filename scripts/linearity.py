@@ -40,12 +40,6 @@ def analyse(script, *args):
     return model_params.printed(result.stdout, script)
 
 
-def wanted(figures, name, script):
-    if name not in figures:
-        raise BenchDataError(f"{script} printed no {name}")
-    return figures[name]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     model_params.add_run_arguments(parser)
@@ -70,13 +64,13 @@ def main(argv=None):
         spectrum = analyse("spectrum.py", sine, "--cycles", CYCLES, "--csv", os.path.join(folder, "spectrum.csv"))
         smile = analyse("user_smile.py", ramp, "--csv", os.path.join(folder, "user_smile.csv"))
         figures = {
-            "dnl_lsb": wanted(density, "dnl_lsb", "code_density.py"),
-            "inl_lsb": wanted(density, "inl_lsb", "code_density.py"),
-            "sndr_db": wanted(spectrum, "sndr_db", "spectrum.py"),
-            "sfdr_db": wanted(spectrum, "sfdr_db", "spectrum.py"),
-            "enob_bits": wanted(spectrum, "enob_bits", "spectrum.py"),
-            "inl_corrected_lsb": wanted(smile, "inl_corrected_lsb", "user_smile.py"),
-            "offset_estimate_lsb": wanted(smile, "offset_lsb", "user_smile.py"),
+            "dnl_lsb": model_params.figure(density, "dnl_lsb", "code_density.py"),
+            "inl_lsb": model_params.figure(density, "inl_lsb", "code_density.py"),
+            "sndr_db": model_params.figure(spectrum, "sndr_db", "spectrum.py"),
+            "sfdr_db": model_params.figure(spectrum, "sfdr_db", "spectrum.py"),
+            "enob_bits": model_params.figure(spectrum, "enob_bits", "spectrum.py"),
+            "inl_corrected_lsb": model_params.figure(smile, "inl_corrected_lsb", "user_smile.py"),
+            "offset_estimate_lsb": model_params.figure(smile, "offset_lsb", "user_smile.py"),
         }
     except BenchDataError as error:
         print(f"linearity: {error}", file=sys.stderr)
