@@ -85,30 +85,83 @@ set coupling = "$&coupling"
 destroy all
 
 * ----------------------------------------------------------------------------
+* First estimate from the preamplifier's DC balance
+* ----------------------------------------------------------------------------
+* A DC sweep of the trial over 32 LSB either side, with the latch in reset,
+* finds where the preamplifier outputs cross, to a quarter LSB. The crossing
+* is counted from the points on the low side, so a pair that never crosses
+* puts the estimate at an edge rather than stopping the run.
+let edge = 32 * $lsb
+set top = "$&edge"
+let edge = -32 * $lsb
+set bottom = "$&edge"
+let edge = $lsb / 4
+set step = "$&edge"
+save v(outp) v(outn)
+dc vtrial $bottom $top $step
+let split = v(outp) - v(outn)
+let last = length(split) - 1
+let rising = split[last] gt split[0]
+let side = (split lt 0) * rising + (split gt 0) * (1 - rising)
+let points = mean(side) * length(side)
+let estimate = $bottom + points * $step
+let estimate_lsb = estimate / $lsb
+echo "estimate_lsb = $&estimate_lsb"
+let edge = estimate + 4 * $lsb
+set high = "$&edge"
+set first_high = "$&edge"
+let edge = estimate - 4 * $lsb
+set low = "$&edge"
+set first_low = "$&edge"
+destroy all
+
+* ----------------------------------------------------------------------------
 * Bisection on the pin difference
 * ----------------------------------------------------------------------------
 * Each trial starts from its own operating point, with the latch in reset,
 * and runs one evaluation. Q at its end says whether the threshold lies below
-* the trial. A threshold outside 32 LSB ends at that edge and fails the row.
-let edge = 32 * $lsb
-set high = "$&edge"
-let edge = -32 * $lsb
-set low = "$&edge"
+* the trial. The latch adds its own offset over the preamplifier gain, so
+* eight trials start 4 LSB either side of the estimate and end in a bracket
+* of 1/32 LSB. A bracket that kept an edge of its start may have missed the
+* threshold, and the search is then run again over 32 LSB either side in
+* eleven trials, to the same width. A threshold outside that range ends at
+* its edge and fails the row.
 save v(q)
-repeat 11
-  let trial = ($low + $high) / 2
-  set trial = "$&trial"
-  alterparam vtrial = $trial
-  reset
-  tran 50p 51n 0 500p
-  meas tran qend find v(q) at=50n
-  if qend gt $half
-    set high = "$trial"
-  else
-    set low = "$trial"
-  end
-  destroy all
+set trials = 8
+repeat 8
+    let trial = ($low + $high) / 2
+    set trial = "$&trial"
+    alterparam vtrial = $trial
+    reset
+    tran 50p 51n 0 500p
+    meas tran qend find v(q) at=50n
+    if qend gt $half
+      set high = "$trial"
+    else
+      set low = "$trial"
+    end
+    destroy all
 end
+if ($high eq $first_high) | ($low eq $first_low)
+  set high = "$top"
+  set low = "$bottom"
+  set trials = 19
+  repeat 11
+    let trial = ($low + $high) / 2
+    set trial = "$&trial"
+    alterparam vtrial = $trial
+    reset
+    tran 50p 51n 0 500p
+    meas tran qend find v(q) at=50n
+    if qend gt $half
+      set high = "$trial"
+    else
+      set low = "$trial"
+    end
+    destroy all
+  end
+end
+echo "trials = $trials"
 
 let offset_mv       = 1e3 * ($low + $high) / 2
 let offset_pins_lsb = ($low + $high) / 2 / $lsb
