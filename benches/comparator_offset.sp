@@ -106,6 +106,7 @@ let side = (split lt 0) * rising + (split gt 0) * (1 - rising)
 let points = mean(side) * length(side)
 let estimate = $bottom + points * $step
 let estimate_lsb = estimate / $lsb
+let crossed = (points gt 0) & (points lt length(side))
 echo "estimate_lsb = $&estimate_lsb"
 let edge = estimate + 4 * $lsb
 set high = "$&edge"
@@ -113,6 +114,12 @@ set first_high = "$&edge"
 let edge = estimate - 4 * $lsb
 set low = "$&edge"
 set first_low = "$&edge"
+set trials = 8
+if crossed eq 0
+  set high = "$top"
+  set low = "$bottom"
+  set trials = 11
+end
 destroy all
 
 * ----------------------------------------------------------------------------
@@ -120,29 +127,29 @@ destroy all
 * ----------------------------------------------------------------------------
 * Each trial starts from its own operating point, with the latch in reset,
 * and runs one evaluation. Q at its end says whether the threshold lies below
-* the trial. The latch adds its own offset over the preamplifier gain, so
-* eight trials start 4 LSB either side of the estimate and end in a bracket
-* of 1/32 LSB. A bracket that kept an edge of its start may have missed the
-* threshold, and the search is then run again over 32 LSB either side in
-* eleven trials, to the same width. A threshold outside that range ends at
-* its edge and fails the row.
+* the trial. The latch adds its own offset over the preamplifier gain, up to
+* 2.2 LSB at tt over 20 samples, so eight trials start 4 LSB either side of
+* the estimate and end in a bracket of 1/32 LSB. Where the preamplifier
+* outputs never crossed, or the bracket kept an edge of its start and may
+* have missed the threshold, eleven trials search 32 LSB either side, to the
+* same width. A threshold outside that range ends at its edge and fails the
+* row.
 save v(q)
-set trials = 8
-repeat 8
-    let trial = ($low + $high) / 2
-    set trial = "$&trial"
-    alterparam vtrial = $trial
-    reset
-    tran 50p 51n 0 500p
-    meas tran qend find v(q) at=50n
-    if qend gt $half
-      set high = "$trial"
-    else
-      set low = "$trial"
-    end
-    destroy all
+repeat $trials
+  let trial = ($low + $high) / 2
+  set trial = "$&trial"
+  alterparam vtrial = $trial
+  reset
+  tran 50p 51n 0 500p
+  meas tran qend find v(q) at=50n
+  if qend gt $half
+    set high = "$trial"
+  else
+    set low = "$trial"
+  end
+  destroy all
 end
-if ($high eq $first_high) | ($low eq $first_low)
+if ($trials eq 8) & (($high eq $first_high) | ($low eq $first_low))
   set high = "$top"
   set low = "$bottom"
   set trials = 19
