@@ -96,26 +96,38 @@ module almsar_stimulus;
     task automatic run_ramp();
         int  hits;
         int  overdrive;
+        int  pairs;
         int  steps;
         int  code_plain, code_offset;
         real lsb, level;
+        string text, extra;
 
         // The ramp runs past both ends by more than the largest comparator
         // offset that the specification allows (25 LSB), so codes 1 and 1022
         // take their full share of hits at every mismatch sample.
         hits      = int_plusarg("hits", 16);
         overdrive = int_plusarg("overdrive", 32);
+        pairs     = 1;
+        if ($value$plusargs("pairs=%s", text))
+            if ($sscanf(text, "%d%s", pairs, extra) != 1 || pairs < 0 || pairs > 1)
+                $fatal(1, "almsar_stimulus: +pairs=%s is not 0 or 1", text);
         lsb       = vrefh / 1024.0;
         steps     = (1024 + 2 * overdrive) * hits;
-        $fdisplay(out, "# mode ramp hits %0d vrefh %.6f from %0d to %0d LSB", hits, vrefh,
+        $fdisplay(out, "# mode ramp hits %0d pairs %0d vrefh %.6f from %0d to %0d LSB", hits, pairs, vrefh,
                   -overdrive, 1024 + overdrive);
-        $fdisplay(out, "# vin_v code_without_offset code_with_offset");
+        if (pairs)
+            $fdisplay(out, "# vin_v code_without_offset code_with_offset");
+        else
+            $fdisplay(out, "# vin_v code_without_offset");
 
         for (int i = 0; i <= steps; i++) begin
             level = (-real'(overdrive) + real'(i) / real'(hits)) * lsb;
             convert(level, 1'b0, code_plain);
-            convert(level, 1'b1, code_offset);
-            $fdisplay(out, "%.9f %0d %0d", level, code_plain, code_offset);
+            if (pairs) begin
+                convert(level, 1'b1, code_offset);
+                $fdisplay(out, "%.9f %0d %0d", level, code_plain, code_offset);
+            end else
+                $fdisplay(out, "%.9f %0d", level, code_plain);
         end
     endtask
 

@@ -6,7 +6,7 @@
 
 The input is the ramp file of the model's stimulus driver. Lines starting
 with # are comments, and every other line holds the ramp value in volts, the
-code without the test offset and the code with it. The ramp runs past both
+code without the test offset and, in a ramp of code pairs, the code with it. The ramp runs past both
 ends of the range, so the end codes 0 and 1023 collect the overrange and are
 left out of the normalisation. Their DNL and INL are reported as 0. The
 codes 1 to 1022 must hold at least 16 hits a code on average, rounded to the
@@ -41,7 +41,9 @@ INTEGER  = re.compile(r"[+-]?[0-9]+")
 # Reading
 # ----------------------------------------------------------------------------
 def read_rows(path, count):
-    """Fields of every data line, which must hold exactly count columns."""
+    """Fields of every data line. Each must hold exactly count columns, or
+    for a tuple of counts one of them, the same on every line."""
+    allowed = count if isinstance(count, tuple) else (count,)
     try:
         with open(path) as handle:
             text = handle.readlines()
@@ -53,8 +55,11 @@ def read_rows(path, count):
         if not stripped or stripped.startswith("#"):
             continue
         fields = stripped.split()
-        if len(fields) != count:
-            raise BenchDataError(f"{path}:{number}: {len(fields)} fields, {count} expected")
+        if len(fields) not in allowed:
+            expected = " or ".join(map(str, allowed))
+            raise BenchDataError(f"{path}:{number}: {len(fields)} fields, {expected} expected")
+        if rows and len(fields) != len(rows[0][1]):
+            raise BenchDataError(f"{path}:{number}: {len(fields)} fields, {len(rows[0][1])} on the first line")
         rows.append((number, fields))
     if not rows:
         raise BenchDataError(f"{path} holds no data")
@@ -70,10 +75,12 @@ def parse_code(path, number, field):
     return code
 
 
-def read_ramp(path):
-    """Ramp values (V) and an array of code pairs, without and with offset."""
+def read_ramp(path, pairs=False):
+    """Ramp values (V) and an array of codes, one column without the offset
+    and, in a ramp of pairs, one with it. pairs demands the second."""
     vin, codes = [], []
-    for number, fields in read_rows(path, 3):
+    rows = read_rows(path, 3) if pairs else read_rows(path, (2, 3))
+    for number, fields in rows:
         try:
             value = float(fields[0])
         except ValueError:
@@ -152,8 +159,8 @@ def main(argv=None):
     parser.add_argument("--csv", help="file for code, dnl and inl of every code")
     args = parser.parse_args(argv)
     try:
-        _, pairs = read_ramp(args.ramp)
-        hits, dnl, inl = linearity(pairs[:, COLUMNS[args.column] - 1])
+        _, codes = read_ramp(args.ramp, pairs=args.column == "with")
+        hits, dnl, inl = linearity(codes[:, COLUMNS[args.column] - 1])
         if args.csv:
             write_csv(args.csv, [numpy.arange(CODES), dnl, inl], ["code", "dnl", "inl"])
     except BenchDataError as error:

@@ -5,13 +5,14 @@
 """Command of the linearity bench, run once for each corner and sample.
 
 The blocks are simulated at the run's corner and seed (model_params.py),
-the model converts a slow ramp with and without the test offset and a
-coherent sine near Nyquist in Icarus, and the analysis scripts turn the
-codes into figures:
-  code_density.py  DNL and INL of the ramp without the offset
+and the model converts in Icarus a slow ramp with and without the test
+offset, the same ramp without the offset and with both noise terms at zero,
+and a coherent sine near Nyquist. The analysis scripts turn the codes into
+figures:
+  code_density.py  DNL and INL of the noiseless ramp
   spectrum.py      SNDR, SFDR and ENOB of the sine, noise included
-  user_smile.py    INL left after the MSB-segment correction estimated
-                   from the offset code pairs
+  user_smile.py    INL of the noiseless ramp left after the MSB-segment
+                   correction estimated from the noisy offset code pairs
 """
 
 import argparse
@@ -40,6 +41,33 @@ def analyse(script, *args):
     return model_params.printed(result.stdout, script)
 
 
+def ramp_figures(params, folder, vrefh, image=model_run.IMAGE):
+    """DNL and INL of the noiseless model, and the corrected INL and the
+    offset estimate from the code pairs of the model with its noise."""
+    quiet = model_run.noiseless(params, os.path.join(folder, "almsar_model_noiseless.params"))
+    pairs = os.path.join(folder, "ramp.txt")
+    plain = os.path.join(folder, "ramp_noiseless.txt")
+    model_run.run("ramp", params, pairs, vrefh=vrefh, image=image, hits=HITS)
+    model_run.run("ramp", quiet, plain, vrefh=vrefh, image=image, hits=HITS, pairs=0)
+
+    density = analyse("code_density.py", plain, "--csv", os.path.join(folder, "density.csv"))
+    smile = analyse("user_smile.py", pairs, "--inl", plain, "--csv", os.path.join(folder, "user_smile.csv"))
+    return {
+        "dnl_lsb": model_params.figure(density, "dnl_lsb", "code_density.py"),
+        "inl_lsb": model_params.figure(density, "inl_lsb", "code_density.py"),
+        "inl_corrected_lsb": model_params.figure(smile, "inl_corrected_lsb", "user_smile.py"),
+        "offset_estimate_lsb": model_params.figure(smile, "offset_lsb", "user_smile.py"),
+    }
+
+
+def sine_figures(params, folder, vrefh):
+    sine = os.path.join(folder, "sine.txt")
+    model_run.run("sine", params, sine, vrefh=vrefh, samples=SAMPLES, cycles=CYCLES,
+                  amplitude_dbfs=AMPLITUDE_DBFS)
+    spectrum = analyse("spectrum.py", sine, "--cycles", CYCLES, "--csv", os.path.join(folder, "spectrum.csv"))
+    return {name: model_params.figure(spectrum, name, "spectrum.py") for name in ("sndr_db", "sfdr_db", "enob_bits")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     model_params.add_run_arguments(parser)
@@ -52,26 +80,9 @@ def main(argv=None):
         params = os.path.join(folder, "almsar_model.params")
         values, total = model_params.model_file(args, os.path.join(folder, "blocks"), params)
 
-        # Model records
-        ramp = os.path.join(folder, "ramp.txt")
-        sine = os.path.join(folder, "sine.txt")
-        model_run.run("ramp", params, ramp, vrefh=args.vrefh, hits=HITS)
-        model_run.run("sine", params, sine, vrefh=args.vrefh, samples=SAMPLES, cycles=CYCLES,
-                      amplitude_dbfs=AMPLITUDE_DBFS)
-
-        # Figures
-        density = analyse("code_density.py", ramp, "--csv", os.path.join(folder, "density.csv"))
-        spectrum = analyse("spectrum.py", sine, "--cycles", CYCLES, "--csv", os.path.join(folder, "spectrum.csv"))
-        smile = analyse("user_smile.py", ramp, "--csv", os.path.join(folder, "user_smile.csv"))
-        figures = {
-            "dnl_lsb": model_params.figure(density, "dnl_lsb", "code_density.py"),
-            "inl_lsb": model_params.figure(density, "inl_lsb", "code_density.py"),
-            "sndr_db": model_params.figure(spectrum, "sndr_db", "spectrum.py"),
-            "sfdr_db": model_params.figure(spectrum, "sfdr_db", "spectrum.py"),
-            "enob_bits": model_params.figure(spectrum, "enob_bits", "spectrum.py"),
-            "inl_corrected_lsb": model_params.figure(smile, "inl_corrected_lsb", "user_smile.py"),
-            "offset_estimate_lsb": model_params.figure(smile, "offset_lsb", "user_smile.py"),
-        }
+        # Model records and figures
+        figures = ramp_figures(params, folder, args.vrefh)
+        figures.update(sine_figures(params, folder, args.vrefh))
     except BenchDataError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

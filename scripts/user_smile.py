@@ -38,7 +38,9 @@ keeps only the diagonal blocks H_M^T H_M and H_L^T H_L of H^T H
 available with --solver full.
 
 The corrected INL is the code-density INL of the same ramp (codes without
-offset) minus e_M(C >> 5), with its least-squares line removed again. Note
+offset) minus e_M(C >> 5), with its least-squares line removed again. With
+--inl the INL comes from another ramp of the same converter instead, for
+example one without noise, while e_M still comes from the pairs. Note
 that a straight line in the INL changes C2 - C1 by nearly the same amount
 for every pair, so it is taken up by the estimate of a. The slope of e_M is
 therefore hardly determined, and only e_M without its line is meaningful.
@@ -128,13 +130,14 @@ def corrected_inl(inl, msb):
     return remove_line(numpy.asarray(inl) - numpy.asarray(msb)[codes >> SEGMENT_BITS])
 
 
-def estimate(pairs, solver="decoupled"):
-    """Offset, e_M, e_L, INL and corrected INL from the ramp's code pairs."""
+def estimate(pairs, solver="decoupled", codes=None):
+    """Offset, e_M, e_L, INL and corrected INL from the ramp's code pairs,
+    the INL from the codes given or else from the pairs' first column."""
     pairs = numpy.asarray(pairs, dtype=int)
     without, with_offset = pairs[:, 0], pairs[:, 1]
     offset = estimate_offset(without, with_offset)
     msb, lsb = segment_errors(without, with_offset, offset, solver)
-    _, _, inl = linearity(without)
+    _, _, inl = linearity(without if codes is None else codes)
     return offset, msb, lsb, inl, corrected_inl(inl, msb)
 
 
@@ -146,10 +149,12 @@ def main(argv=None):
     parser.add_argument("ramp")
     parser.add_argument("--solver", choices=SOLVERS, default="decoupled", help="decoupled (section III.B) or full least squares (equation 8)")
     parser.add_argument("--csv", help="file for code, inl, e_M estimate and corrected inl")
+    parser.add_argument("--inl", metavar="RAMP", help="ramp whose codes without offset give the INL")
     args = parser.parse_args(argv)
     try:
-        _, pairs = read_ramp(args.ramp)
-        offset, msb, _, inl, corrected = estimate(pairs, args.solver)
+        _, pairs = read_ramp(args.ramp, pairs=True)
+        codes = read_ramp(args.inl)[1][:, 0] if args.inl else None
+        offset, msb, _, inl, corrected = estimate(pairs, args.solver, codes)
         if args.csv:
             codes = numpy.arange(CODES)
             write_csv(args.csv, [codes, inl, msb[codes >> SEGMENT_BITS], corrected],

@@ -121,6 +121,31 @@ def test_column_with_offset_reads_the_third_column(tmp_path):
     assert values["dnl_lsb"] == pytest.approx(0.7, abs=HIT)
 
 
+def write_plain(path, level, per_lsb=PER_LSB, start=-2, stop=1026):
+    x = numpy.arange(start * per_lsb, stop * per_lsb + 1) / per_lsb
+    codes = convert(level, x)
+    with open(path, "w") as handle:
+        handle.write("# vin_v code_without_offset\n")
+        for value, code in zip(x, codes):
+            handle.write(f"{value * VREFH / 1024:.9f} {code}\n")
+
+
+def test_ramp_without_pairs_reads_the_second_column(tmp_path):
+    ramp = tmp_path / "ramp.txt"
+    level = transitions({300: 0.4})
+    write_plain(ramp, level)
+    values = figures(run([ramp]).stdout)
+    assert values["dnl_code"] == 300
+    assert values["dnl_lsb"] == pytest.approx(0.6, abs=HIT)
+    assert values["inl_lsb"] == pytest.approx(numpy.abs(expected_inl(level)).max(), abs=HIT)
+
+
+def test_ramp_without_pairs_has_no_offset_column(tmp_path):
+    ramp = tmp_path / "ramp.txt"
+    write_plain(ramp, transitions())
+    assert failed(run([ramp, "--column", "with"]))
+
+
 # ----------------------------------------------------------------------------
 # Worst code
 # ----------------------------------------------------------------------------
@@ -178,6 +203,14 @@ def edit_line(path, index, text):
 def test_garbled_line_fails(tmp_path, text):
     ramp = tmp_path / "ramp.txt"
     write_ramp(ramp, transitions())
+    edit_line(ramp, 5000, text)
+    assert failed(run([ramp]))
+
+
+@pytest.mark.parametrize("text", ["0.5 512 528", "0.5 51x2", "0.5"])
+def test_garbled_line_of_a_plain_ramp_fails(tmp_path, text):
+    ramp = tmp_path / "ramp.txt"
+    write_plain(ramp, transitions())
     edit_line(ramp, 5000, text)
     assert failed(run([ramp]))
 

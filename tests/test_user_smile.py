@@ -12,6 +12,7 @@ from printed import figures
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "user_smile.py")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import code_density  # noqa: E402
 import user_smile  # noqa: E402
 from convert_codes import BenchDataError  # noqa: E402
 
@@ -122,6 +123,45 @@ def test_csv_columns(tmp_path):
     assert rows[:, 1] == pytest.approx(inl, abs=1e-5)
     assert rows[:, 2] == pytest.approx(msb[numpy.arange(1024) >> 5], abs=1e-5)
     assert rows[:, 3] == pytest.approx(corrected, abs=1e-5)
+
+
+def write_plain(path, level, start=-2, stop=1026):
+    x = numpy.arange(start * PER_LSB, stop * PER_LSB + 1) / PER_LSB
+    with open(path, "w") as handle:
+        handle.write("# vin_v code_without_offset\n")
+        for value, code in zip(x, sar(level, x)):
+            handle.write(f"{value * VREFH / 1024:.9f} {code}\n")
+
+
+def test_inl_from_a_noiseless_ramp(tmp_path):
+    # e_M comes from the noisy pairs, the INL and its correction from the
+    # noiseless ramp
+    level = levels(upper_pattern(), LOWER_BITS)
+    noisy, quiet = tmp_path / "ramp.txt", tmp_path / "quiet.txt"
+    pairs = write_ramp(noisy, level)
+    write_plain(quiet, level)
+    values = figures(run([noisy, "--inl", quiet]).stdout)
+    codes = user_smile.read_ramp(str(quiet))[1][:, 0]
+    _, msb, _, inl, corrected = user_smile.estimate(pairs, codes=codes)
+    _, _, expected = code_density.linearity(codes)
+    assert inl == pytest.approx(expected)
+    assert values["inl_lsb"] == pytest.approx(numpy.abs(expected).max(), abs=1e-4)
+    assert values["inl_lsb"] > 1.0
+    assert values["inl_corrected_lsb"] == pytest.approx(numpy.abs(corrected).max(), abs=1e-4)
+    assert values["inl_corrected_lsb"] < 0.5
+    assert values["inl_lsb"] != pytest.approx(figures(run([noisy]).stdout)["inl_lsb"], abs=1e-3)
+
+
+def test_missing_inl_ramp_fails(tmp_path):
+    ramp = tmp_path / "ramp.txt"
+    write_ramp(ramp, levels(numpy.zeros(32), [0.0] * 5))
+    assert failed(run([ramp, "--inl", tmp_path / "none.txt"]))
+
+
+def test_ramp_without_pairs_fails(tmp_path):
+    ramp = tmp_path / "ramp.txt"
+    write_plain(ramp, levels(numpy.zeros(32), [0.0] * 5))
+    assert failed(run([ramp]))
 
 
 # ----------------------------------------------------------------------------

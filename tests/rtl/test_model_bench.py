@@ -169,6 +169,24 @@ def test_ideal_ramp_with_offset(stimulus, tmp_path):
     assert checked == 1030
 
 
+def test_ideal_ramp_without_pairs(stimulus, tmp_path):
+    out = tmp_path / "ramp.txt"
+    result = run_image(stimulus, f"+almsar_params={IDEAL}", "+mode=ramp", "+hits=2", "+overdrive=3",
+                       "+pairs=0", f"+out={out}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == 1030 * 2 + 1
+    assert {len(row) for row in rows} == {2}
+    checked = 0
+    for vin, plain in rows:
+        position = 1024 * float(vin)
+        if abs(position - round(position)) < 0.25:
+            continue
+        assert int(plain) == min(max(math.floor(position), 0), 1023), vin
+        checked += 1
+    assert checked == 1030
+
+
 @pytest.mark.parametrize("offset_lsb", [3, -3])
 def test_comparator_offset_moves_codes(stimulus, tmp_path, offset_lsb):
     params = write_params(tmp_path / "offset.params", comparator_offset_v=repr(offset_lsb * LSB_TOP))
@@ -225,6 +243,8 @@ def test_ramp_stops_on_a_wrong_offset_flag(tmp_path):
     (["+mode=staircase"], "unknown mode"),
     (["+mode=levels", "+levels=0.1,x"], "not a fraction"),
     (["+mode=ramp", "+hits=0"], "hits"),
+    (["+mode=ramp", "+pairs=2"], "pairs"),
+    (["+mode=ramp", "+pairs=no"], "pairs"),
     (["+mode=sine", "+samples=4k"], "samples"),
     (["+mode=sine", "+amplitude_dbfs=-1dB"], "amplitude_dbfs"),
     (["+mode=levels", "+vrefh=high"], "vrefh"),

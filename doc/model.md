@@ -4,7 +4,7 @@
 
 The real-number model almsar_model (model/almsar_model.sv) has the pins of the macro and converts like it, so a chip simulation in Icarus can carry the converter without transistors. It instantiates the sequencer RTL (module almsar_seq, rtl/almsar_seq.sv, with rtl/sg13g2_cells.sv for its clock gates) unchanged, and replaces every analog block by the equations of section 3. The sequencer's TOP, CLKC, UP[35:0] and OFS drive the equations, and the comparator decision returns to the sequencer as CMP, so the frame timing, the wake-up and the offset handling are those of the RTL.
 
-The analog side consists of the charge sampled on the 32 upper units, the unary and binary element weights of the main array, the reference-side array with its offset capacitor, and a comparator with offset and seeded Gaussian noise. Every value is a real number in volts, and no fixed-point scaling is used. The weights, the comparator offset and both noise terms are read from a parameter file (section 4). For a corner and seed, its values come from block simulations (Almsar architecture, section 7).
+The analog side consists of the charge sampled on the 32 upper units, the unary and binary element weights of the main array, the reference-side array with its offset capacitor, and a comparator with offset and seeded Gaussian noise. Every value is a real number in volts, and no fixed-point scaling is used. The weights, the comparator offset and both noise terms are read from a parameter file (section 4). For a corner and seed, its values come from block simulations (section 7 and Almsar architecture, section 7).
 
 ## 2. Pins
 
@@ -12,7 +12,7 @@ The model has the following pins.
 
 | Pin | Type | Description |
 |---|---|---|
-| VDDA, VSSA, VDDD, VSSD | inout wire | supplies, not modelled (section 7) |
+| VDDA, VSSA, VDDD, VSSD | inout wire | supplies, not modelled (section 8) |
 | VREFH, VREFL | input real | references in volts |
 | VIN | input real | input in volts |
 | CLK | input logic | 16 MHz, 16 cycles a code |
@@ -99,6 +99,7 @@ The plusargs are listed below.
 | +vrefh=V | 1.0 | VREFH in volts |
 | +hits=N | 16 | ramp steps per LSB |
 | +overdrive=N | 32 | LSB that the ramp runs past each end, more than the largest comparator offset that the specification allows (25 LSB) |
+| +pairs=0 or 1 | 1 | ramp converts each value with and without the test offset (1) or only without it (0) |
 | +samples=N | 4096 | sine conversions |
 | +cycles=N | 2039 | sine periods over the record |
 | +amplitude_dbfs=A | -1 | sine amplitude relative to VREFH/2 |
@@ -109,6 +110,7 @@ The output formats are listed below. Lines that start with `#` carry the mode an
 | Mode | Conversions | Line |
 |---|---|---|
 | ramp | VIN from -overdrive to 1024 + overdrive LSB of VREFH in steps of 1/hits LSB, each value converted in two consecutive frames, first with OFS_EN low and then high | `vin_v code_without_offset code_with_offset` |
+| ramp, +pairs=0 | the same values, each converted once with OFS_EN low | `vin_v code_without_offset` |
 | sine | VIN = VREFH/2 + A sin(2 pi cycles n / samples) at the sampling instant of frame n | `code` |
 | levels | one conversion for each fraction, offset off | `fraction code` |
 
@@ -117,11 +119,35 @@ The CPU times below were measured with `/usr/bin/time` around vvp on the develop
 | Run | Frames | CPU time |
 |---|---|---|
 | ramp, 16 hits, tt parameters of the linearity bench | 32898 | 9.7 s |
+| ramp, 16 hits, +pairs=0, ideal parameters | 17409 | 4.4 s |
 | sine, 4096 samples | 4096 | 2.4 to 3.3 s |
 
 The rest of the ramp's time is mostly the sequencer's SAR update, a loop over the ten bits. Written as masks it mapped to 157 cells against the 150 of the sequencer's cell budget, so it stays a loop.
 
-## 7. Limits of the model
+## 7. Linearity testbench
+
+The linearity testbench (scripts/linearity.py) writes the parameter file of its corner and mismatch seed from block simulations on the same models and extracted array, and then runs the stimulus. The origin of each parameter is listed below.
+
+| Parameter | Origin |
+|---|---|
+| weight_0 to weight_35, offset_weight | transient of the extracted array through cdac_drive, fed by the bias cell and both samplers (benches/array.sp). Each element steps once, and its weight is the settled step of TOPM - TOPR over VREFH |
+| sample_weight | mean of the 31 unary weights |
+| comparator_offset_v | threshold of preamplifier and latch with mismatch (benches/comparator_offset.sp). A DC sweep finds the preamplifier's balance, and eight latch decisions bisect 4 LSB either side of it to 1/32 LSB at the pins |
+| comparator_noise_v | .noise of preamplifier and latch (benches/comparator_noise.sp) |
+| ktc_noise_v | 2 k T / C_T of both top plates, with C_T from the unit capacitance and the 32 sampling weights |
+
+The figures come from three records of the model, listed below. DNL and INL are taken from a ramp with both noise terms at zero, because at 16 hits a code the noise would dominate them. The noise stays in the sine and in the code pairs that feed the USER-SMILE estimate.
+
+| Figure | Record |
+|---|---|
+| dnl_lsb, inl_lsb | ramp of 16 hits a code, offset off, comparator and kT/C noise at zero |
+| inl_corrected_lsb | INL of the noiseless ramp less the MSB-segment errors estimated from the code pairs of a ramp of 16 hits a code with noise |
+| offset_estimate_lsb | mean code step of the test offset over the same noisy code pairs |
+| sndr_db, sfdr_db, enob_bits | sine of 4096 samples and 2039 cycles at -1 dBFS, with noise |
+
+DNL is each code width over the mean width of codes 1 to 1022, less one. INL is the deviation of the transition into each code from the least-squares (best-fit) straight line through the transitions of codes 1 to 1022, not from the end-point line. The corrected INL takes its line out again in the same way. The end codes 0 and 1023 collect the overrange and are reported as zero.
+
+## 8. Limits of the model
 
 The model leaves out the following parts of the macro.
 
@@ -131,7 +157,7 @@ The model leaves out the following parts of the macro.
 - The comparator has no hysteresis, kickback or metastability, and its noise is one Gaussian draw a decision.
 - The noise terms come from .noise analyses, because ngspice has no periodic noise analysis and its devices are silent in transient. They are estimates.
 
-## 8. Logic bench
+## 9. Logic bench
 
 The logic bench (tests/rtl/almsar_model_tb.sv) runs the model with the ideal parameter file and checks DVALID, DOUT and DOFS twice in every CLK cycle against a reference in the bench. The reference counts the wake-up in CLK edges (release at the second rising edge, counter restarting at 8, first frame at the tenth edge and first DVALID at the 24th), takes OFS_EN at the rising edge that starts cycle 0, takes VIN at the falling edge of cycle 2, and computes each code by successive approximation on the equations of section 3 with the ideal weights typed into the bench. An output that differs from the reference counts as one failure until its expected value changes, and each failure is printed on its own line.
 
