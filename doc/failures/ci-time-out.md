@@ -76,3 +76,51 @@ The following was tried in this step.
 - The sequencer's thermometer decode as a shift cut the model's ramp from 22.4 to 25.4 s to 9.7 s (doc/failures/model-ramp-time.md). It was adopted, with the RTL, mapped-netlist and logic testbenches unchanged.
 
 A machine with two cores would need about two hours for the sign-off at this machine's speed, the whole of CI's limit. The largest parts that remain are convert (about 12 CPU-minutes a corner), offset (about 15), the power-up testbench on the routed netlist, the 35 linearity runs and the planted fault drive_swap.
+
+## Element weights by a small-signal solve
+
+The element weights were taken from AC analyses in place of the array transient, and the attempt was not adopted. The deck had the array testbench's neighbours (bias cell, both samplers, cdac_drive and the extracted array inside almsar_core, through the run's netlist) with the sequencer outputs held in the balance state of the transient: top plates floating, TRACK low, units 0 to 15 up. Resistors of 1 GOhm from TOPM and TOPR to VCM and from BRGM and BRGR to VREFL gave the floating nodes the operating point that sampling leaves. VREFH carried an AC source of 1 V at 1 MHz, and each element's weight was the change of TOPM - TOPR when it alone was toggled from its balance state, one AC point at balance and one for each of the 36 elements and the offset element.
+
+The comparison was run at tt without mismatch (`signoff sim signoff/cdac_array.toml` at tt, the transient bench array against the AC deck, this branch). The differences are in LSB of the transient's end-point line.
+
+| Elements | AC less transient (LSB) |
+|---|---|
+| units 1 to 30 except 16 | -0.018 to -0.021 |
+| unit 0 and unit 16, the first two steps of the transient | -0.031 and -0.023 |
+| element 31 (16 units) and 32 (8 units) | -0.018 and -0.0055 |
+| elements 33 to 35 | at most 0.0002 |
+| offset element | -0.0027 |
+
+array.dnl_lsb was 0.1036 from the AC weights against 0.1097 from the transient. Most of the difference is a common gain of about 6e-4, which depends on the analysis frequency. A unit weighed 0.0233209, 0.0233214, 0.0233670 and 0.0252721 V/V at 0.1, 1, 10 and 100 MHz, so the settled steps of the transient, 19 ns after each edge, lie between the 1 MHz and 10 MHz values, and the preamplifier at the top plates does not look the same in both. No frequency was chosen to fit the transient.
+
+The AC deck also cost more. Each AC point repeats the core's operating point, which ngspice reaches only by gmin stepping (1.3 to 2.4 s a point, in the balance state and in the sampling state alike), and the run took 56.2 CPU-seconds in `signoff sim` at tt against 35.2 for the transient, both including signoff's extraction of the array. The same two decks run alone in ngspice, one after the other, took 54.0 and 37.4 CPU-seconds. It misses the 0.01 LSB agreement at tt and is slower, so the other corners and the mismatch samples were not run. scripts/model_params.py and the array bench of signoff/cdac_array.toml keep the transient of benches/array.sp.
+
+## Comparator offset from a DC estimate and a short bisection
+
+The comparator offset testbench first sweeps the trial difference in DC over 32 LSB either side, in quarter-LSB steps with the latch in reset, and takes the preamplifier's balance as the estimate. Eight latch trials then bisect 4 LSB either side of it to a bracket of 1/32 LSB at the pins (0.038 LSB of code at a coupling of 0.82), the same final width as the eleven trials over 64 LSB before. Where the outputs never cross, or the short bracket keeps one of its edges, eleven trials search the full range as before. Over the 20 samples at tt the threshold lay 2.17 LSB below to 1.36 LSB above the estimate at the pins.
+
+Both versions were run with `signoff sim signoff/almsar.toml comparator_offset` (tt, 20 samples), before on commit 8587718 and after on this branch.
+
+| Run | Worst abs_offset_lsb | Largest change of offset_lsb | CPU for 20 samples |
+|---|---|---|---|
+| eleven trials over 64 LSB (before) | 4.11445 (sample 20) | | 279.8 s (-j 2) |
+| DC estimate and eight trials (after) | 4.1145 (sample 20) | 0.00008 LSB | 169.1 s (-j 1) |
+
+The row's margin is 20.9 LSB, so every figure stays far inside a tenth of it. In the linearity testbench at tt sample 1 the deck took 7.1 CPU-seconds against 9.7. With the planted fault preamp_pair_third_width the DC sweep finds no crossing, the full-range search ends at its edge, and all 20 samples read 36.57 to 36.96 LSB against the limit of 25 (252.2 CPU-seconds).
+
+## DNL and INL from the noiseless model, and the row dnl_nominal
+
+The linearity testbench took DNL and INL from the code-density ramp with comparator and kT/C noise, which at 16 hits a code measured mostly the noise. They now come from a second ramp without the test offset and with both noise terms at zero, while the noisy code pairs still feed the USER-SMILE estimate and the sine keeps its noise. The figures of `signoff sim signoff/almsar.toml linearity --corner tt --samples 2` before (commit 8587718) and after (this branch) are listed below.
+
+| Figure | Sample 1 before | Sample 1 after | Sample 2 before | Sample 2 after |
+|---|---|---|---|---|
+| dnl_lsb | 0.5003 | 0.1875 | 0.3750 | 0.2500 |
+| inl_lsb | 0.4589 | 0.2129 | 0.4079 | 0.2224 |
+| inl_corrected_lsb | 0.2901 | 0.1094 | 0.3106 | 0.1183 |
+| sndr_db | 59.463 | 59.463 | 59.365 | 59.365 |
+
+From the simulated weights alone, the worst DNL is 0.185 and 0.211 LSB and the best-fit INL 0.233 and 0.215 LSB in samples 1 and 2. The noiseless ramp reads them to within its resolution of 1/16 LSB a code.
+
+The noiseless ramp adds about 5 CPU-seconds, which the shorter offset search nearly makes up. One linearity run at tt, sample 1, run by hand with the header and netlist that signoff wrote, took 78.7 CPU-seconds before and 83.4 after, while other simulations shared the machine (array transient 33.9 and 26.8 s in the two runs of the same deck, so the spread between runs is larger than the change).
+
+The planted fault drive_swap reran the row dnl at its 20 samples one after another, about 20 CPU-minutes. It now fails the row dnl_nominal (linearity.dnl_lsb at tt without mismatch, at most 0.9 LSB), one run of the linearity testbench. A run without samples uses the kit's libraries without mismatch (mos_tt, cap_typ) and writes "mismatch seed none" in the parameter file, and it read dnl_lsb = 0.1251. With tests/faults/drive_swap.patch applied to a copy of this branch, `signoff sim signoff/almsar.toml linearity --corner tt --samples 0` read dnl_lsb = 8.0619 LSB, missed, in 57.9 CPU-seconds.
