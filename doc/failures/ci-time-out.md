@@ -106,7 +106,7 @@ Both versions were run with `signoff sim signoff/almsar.toml comparator_offset` 
 | eleven trials over 64 LSB (before) | 4.11445 (sample 20) | | 279.8 s (-j 2) |
 | DC estimate and eight trials (after) | 4.1145 (sample 20) | 0.00008 LSB | 169.1 s (-j 1) |
 
-The row's margin is 20.9 LSB, so every figure stays far inside a tenth of it. In the linearity testbench at tt sample 1 the deck took 7.1 CPU-seconds against 9.7. With the planted fault preamp_pair_third_width the DC sweep finds no crossing, the full-range search ends at its edge, and all 20 samples read 36.57 to 36.96 LSB against the limit of 25 (252.2 CPU-seconds).
+The row's margin is 20.9 LSB, so every figure stays far inside a tenth of it. The linearity testbench also runs the deck at the other corners, where two samples each (`--corner ss_cold,ss_hot,ff_hot --samples 2`) moved offset_lsb by at most 0.00006 LSB, from 66.6 to 48.4 CPU-seconds for the six runs. In the linearity testbench at tt sample 1 the deck took 7.1 CPU-seconds against 9.7. With the planted fault preamp_pair_third_width the DC sweep finds no crossing, the full-range search ends at its edge, and all 20 samples read 36.57 to 36.96 LSB against the limit of 25 (252.2 CPU-seconds).
 
 ## DNL and INL from the noiseless model, and the row dnl_nominal
 
