@@ -147,6 +147,16 @@ The figures come from three records of the model, listed below. DNL and INL are 
 
 DNL is each code width over the mean width of codes 1 to 1022, less one. INL is the deviation of the transition into each code from the least-squares (best-fit) straight line through the transitions of codes 1 to 1022, not from the end-point line. The corrected INL takes its line out again in the same way. The end codes 0 and 1023 collect the overrange and are reported as zero.
 
+The figures of `signoff sim signoff/almsar.toml linearity --corner tt --samples 2` on this branch are listed below. From the simulated weights alone, samples 1 and 2 have a worst DNL of 0.185 and 0.211 LSB and a best-fit INL of 0.233 and 0.215 LSB, which the noiseless ramp reads to within its resolution of 1/16 LSB a code.
+
+| Run | dnl_lsb | inl_lsb | inl_corrected_lsb | sndr_db |
+|---|---|---|---|---|
+| tt, no mismatch | 0.1251 | 0.0696 | 0.1059 | 59.579 |
+| tt, sample 1 | 0.1875 | 0.2129 | 0.1094 | 59.463 |
+| tt, sample 2 | 0.2500 | 0.2224 | 0.1183 | 59.365 |
+
+tests/test_linearity.py runs both ramps on the ideal parameter file with 0.3 LSB rms of comparator and of kT/C noise. The printed DNL and INL stay below 0.07 LSB, and with six upper units made 0.25 to 0.45 LSB larger or smaller they agree with the DNL and INL computed from the weights to within 0.07 LSB.
+
 ## 8. Limits of the model
 
 The model leaves out the following parts of the macro.
