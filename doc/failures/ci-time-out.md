@@ -123,4 +123,4 @@ From the simulated weights alone, the worst DNL is 0.185 and 0.211 LSB and the b
 
 The noiseless ramp adds about 5 CPU-seconds, which the shorter offset search nearly makes up. One linearity run at tt, sample 1, run by hand with the header and netlist that signoff wrote, took 78.7 CPU-seconds before and 83.4 after, while other simulations shared the machine (array transient 33.9 and 26.8 s in the two runs of the same deck, so the spread between runs is larger than the change).
 
-The planted fault drive_swap reran the row dnl at its 20 samples one after another, about 20 CPU-minutes. It now fails the row dnl_nominal (linearity.dnl_lsb at tt without mismatch, at most 0.9 LSB), one run of the linearity testbench. A run without samples uses the kit's libraries without mismatch (mos_tt, cap_typ) and writes "mismatch seed none" in the parameter file, and it read dnl_lsb = 0.1251. With tests/faults/drive_swap.patch applied to a copy of this branch, `signoff sim signoff/almsar.toml linearity --corner tt --samples 0` read dnl_lsb = 8.0619 LSB, missed, in 57.9 CPU-seconds.
+The planted fault drive_swap reran the row dnl at its 20 samples one after another. With the patch applied to a copy of commit 8587718, `signoff sim signoff/almsar.toml linearity --corner tt` took 1155 CPU-seconds for those 20 runs and read dnl_lsb = 8.12 to 8.37 LSB. It now fails the row dnl_nominal (linearity.dnl_lsb at tt without mismatch, at most 0.9 LSB), one run of the linearity testbench. A run without samples uses the kit's libraries without mismatch (mos_tt, cap_typ) and writes "mismatch seed none" in the parameter file, and it read dnl_lsb = 0.1251. With tests/faults/drive_swap.patch applied to a copy of this branch, `signoff sim signoff/almsar.toml linearity --corner tt --samples 0` read dnl_lsb = 8.0619 LSB, missed, in 57.9 CPU-seconds.
