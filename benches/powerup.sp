@@ -11,13 +11,16 @@ Almsar power-up testbench: sequencer rail behind the header
 * ----------------------------------------------------------------------------
 * VDDD reaches the macro through 10 Ohm, a pessimistic estimate of the chip's
 * supply grid, so that a hard header turn-on shows up as droop. PD follows
-* the supply up and falls 0.1 ns after a rising CLK edge.
+* the supply up and falls 0.1 ns after the first rising CLK edge, 10 ns after
+* the ramp. The always-on cell settles in power-down well within that time,
+* and an earlier PD edge moves no figure (CI time-out on a slower machine,
+* section Macro testbench cost).
 .param ramp = 10n
 VDDD   vddd_src 0 PWL(0 0 {ramp} {vdd})
 RSUP   vddd_src vddd 10
 VCLK   clk   0 PULSE(0 {vdd} 20n 100p 100p 31.15n 62.5n)
 VRST   rst_n 0 PWL(0 0 {ramp} {vdd})
-VPD    pd    0 PWL(0 0 {ramp} {vdd} 145n {vdd} 145.1n 0)
+VPD    pd    0 PWL(0 0 {ramp} {vdd} 20n {vdd} 20.1n 0)
 VLOW   low   0 0
 ROFS   low   ofs_en 1k
 RCMP   low   cmp 1k
@@ -93,18 +96,21 @@ Cdofs   dofs   0 5f
 * kit-cell netlist does not converge at ss_cold, and the rail starts at 0 V as
 * after a long power-down. An output counts as early when it passes a quarter
 * of VDDD before the sequencer's reset is released. The rail counts as ready
-* at 95 % of VDDD. The droop of VDDD is taken while the header turns on, the
-* drop of the switched rail while the sequencer runs, and the running current
-* over the last eight cycles, after release and before the first conversion.
+* at 95 % of VDDD. The droop of VDDD is taken while the header turns on, and
+* the running current over the seven cycles from the first edge after
+* release to the first frame at 707.5 ns.
+* The drop of the switched rail is taken from release to the end of the run,
+* the second cycle of the first frame. Its worst moment is the first edge of
+* that frame at every corner, so the run stops one cycle later (same note).
 * The KLU solver suits the large sparse matrix of the kit-cell sequencer. A
-* 5 ns step ceiling stopped the run at ss_cold with 'timestep too small', so
-* the step stays at the 0.5 ns print step.
+* 5 ns step ceiling stopped the run at ss_cold with 'timestep too small', and
+* so did 2 ns, so the step stays at the 0.5 ns print step.
 .option method=gear reltol=1e-4 klu
 .csparam half = {vdd/2}
 .csparam settled = {0.95*vdd}
 .csparam early = {0.25*vdd}
 .csparam supply = {vdd}
-.tran 0.5n 0.99u uic
+.tran 0.5n 0.8025u uic
 
 .control
 set num_threads=1
@@ -142,8 +148,8 @@ end
 
 let rail_drop = v(vddd) - v(xdut.vdds)
 meas tran vddd_min min v(vddd) from=$&t_pd to=$&t_release
-meas tran drop_max max rail_drop from=$&t_release to=0.99u
-meas tran i_running avg vddd#branch from=0.49u to=0.99u
+meas tran drop_max max rail_drop from=$&t_release to=0.8025u
+meas tran i_running avg vddd#branch from=0.27u to=0.7075u
 
 let ready_to_release_ns = (t_hold - t_rail) * 1e9
 let rail_ready_ns = (t_rail - t_pd) * 1e9
