@@ -38,24 +38,26 @@ XDUT   vdda 0 vddd 0 vrefh vrefl vin clk rst_n pd ofs_en
 * ----------------------------------------------------------------------------
 * The transient starts from zero (uic), because the operating point of the
 * kit-cell netlist does not converge at ss_cold. The currents are averaged
-* over the last eight clock cycles. The rail leaks up so slowly from 0 V
-* that the header's leakage at full drain voltage is measured, which bounds
-* the current at the rail's balance from above. Measures are control
-* commands, so that batch ngspice runs the transient once.
+* over the last eight clock cycles, from 270 ns. Starting them at 520 ns
+* moved supply_ua by at most 0.011 uA at the four corners (CI time-out on a
+* slower machine, section Macro testbench cost). The rail leaks up so slowly
+* from 0 V that the header's leakage at full drain voltage is measured,
+* which bounds the current at the rail's balance from above. Measures are
+* control commands, so that batch ngspice runs the transient once.
 * The KLU solver suits the large sparse matrix of the kit-cell sequencer. A
 * 5 ns step ceiling in place of the 0.5 ns print step moved supply_ua by at
 * most 0.0005 uA at the four corners.
 .option method=gear reltol=1e-4 klu
-.tran 0.5n 1.02u 0 5n uic
+.tran 0.5n 0.77u 0 5n uic
 
 .control
 set num_threads=1
 save vdda#branch vddd#branch vrefh#branch xdut.xlogic.vdds
 run
-meas tran i_vdda avg vdda#branch from=0.52u to=1.02u
-meas tran i_vddd avg vddd#branch from=0.52u to=1.02u
-meas tran i_vrefh avg vrefh#branch from=0.52u to=1.02u
-meas tran rail_v max v(xdut.xlogic.vdds) from=0.52u to=1.02u
+meas tran i_vdda avg vdda#branch from=0.27u to=0.77u
+meas tran i_vddd avg vddd#branch from=0.27u to=0.77u
+meas tran i_vrefh avg vrefh#branch from=0.27u to=0.77u
+meas tran rail_v max v(xdut.xlogic.vdds) from=0.27u to=0.77u
 let supply_ua = -(i_vdda + i_vddd) * 1e6
 let vdda_ua = -i_vdda * 1e6
 let vddd_ua = -i_vddd * 1e6
