@@ -76,3 +76,58 @@ The following was tried in this step.
 - The sequencer's thermometer decode as a shift cut the model's ramp from 22.4 to 25.4 s to 9.7 s (doc/failures/model-ramp-time.md). It was adopted, with the RTL, mapped-netlist and logic testbenches unchanged.
 
 A machine with two cores would need about two hours for the sign-off at this machine's speed, the whole of CI's limit. The largest parts that remain are convert (about 12 CPU-minutes a corner), offset (about 15), the power-up testbench on the routed netlist, the 35 linearity runs and the planted fault drive_swap.
+
+## Macro testbench cost
+
+The power-up and standby testbenches were shortened to the events that their rows judge. Every run below was made on this machine with one ngspice thread. The runs before are the `signoff run signoff/almsar.toml` of commit 8587718 (with `-j 4`, beside other simulations), and the runs after are `signoff sim signoff/almsar.toml BENCH --corner C` of this branch, two at a time. CPU-seconds come from /usr/bin/time around `signoff sim`, on a machine loaded to 7 to 10 of its 8 cores, so they compare only roughly.
+
+### Power-up testbench
+
+PD now falls 0.1 ns after the first rising CLK edge (20.1 ns, 10 ns after the supply ramp) in place of the third (145.1 ns), so every event comes 125 ns sooner and the first frame starts at 707.5 ns. The largest rail drop lay at the first edge of the first frame at every corner (833.6 ns before, 38.02 mV at tt against 27.0 to 34.1 mV at the idle edges and 29.4 to 29.7 mV at the next two edges), so the run now stops at 802.5 ns, just after the falling edge of the frame's second cycle. It stopped 32.5 ns into the third cycle before. The running current, which no row judges, is averaged over the seven cycles between release and the first frame. The step ceiling stays at 0.5 ns and the solver settings are unchanged.
+
+The figures before and after are listed below, with a tenth of each margin.
+
+| Corner | early_outputs | ready_to_release_ns | vddd_droop_mv | rail_drop_mv |
+|---|---|---|---|---|
+| tt | 0, 0 | 33.628, 33.708 (3.36) | 7.660, 7.666 (0.434) | 38.024, 38.028 (2.20) |
+| ss_cold | 0, 0 | 24.423, 24.427 (2.44) | 5.990, 5.993 (0.601) | 26.667, 26.666 (3.33) |
+| ss_hot | 0, 0 | 25.443, 25.816 (2.54) | 5.011, 4.992 (0.699) | 32.803, 32.801 (2.72) |
+| ff_hot | 0, 0 | 38.798, 39.555 (3.88) | 9.595, 9.598 (0.240) | 51.517, 51.526 (0.848) |
+
+The largest move is that of ready_to_release_ns at ff_hot, 0.76 ns, a fifth of a tenth of its margin, and in the direction of a larger margin. The rail reaches 95 % of VDDD that much sooner after PD (rail_ready_ns 24.20 before, 23.44 after), while the hold ends at the same CLK edge (hold_ns 63.00 in both). Two `signoff sim` runs of the old deck at tt and ss_cold gave exactly the figures of the sign-off run.
+
+The cost of each run is listed below.
+
+| Corner | Time points before, after | CPU s before, after |
+|---|---|---|
+| tt | 5326, 4631 | 748, 527 |
+| ss_cold | 5517, 4806 | 693, 503 |
+| ss_hot | 5182, 4477 | not measured, 527 |
+| ff_hot | 5006, 4313 | not measured, 418 |
+
+The runs before at tt and ss_cold ran side by side under a load similar to that of the runs after at tt and ss_hot. In the sign-off run of commit 8587718 each power-up corner took 12.3 to 13.3 minutes of wall time.
+
+### Standby testbench
+
+The eight averaged cycles now start at 270 ns in place of 520 ns, and the run stops at 770 ns. The figures before and after are listed below.
+
+| Corner | supply_ua before | after | tenth of margin |
+|---|---|---|---|
+| tt | 0.02425 | 0.02587 | 0.498 |
+| ss_cold | 0.00106 | 0.00113 | 0.500 |
+| ss_hot | 0.1073 | 0.1140 | 0.489 |
+| ff_hot | 1.8329 | 1.8438 | 0.317 |
+
+At ff_hot the old deck took 126.7 CPU-seconds and the new one 91.1, in separate runs on the loaded machine.
+
+### Tried and not adopted
+
+- A 2 ns step ceiling in the shortened power-up deck stopped at ss_cold at 61.7 ns with 'timestep too small' on VDDD, while the header turns on.
+- A 1 ns ceiling ran at ss_cold with the same figures within 0.02 (ready_to_release_ns 24.411, vddd_droop_mv 5.993, rail_drop_mv 26.666) and 4066 time points against 4806, but took 628 CPU-seconds against 639 for the 0.5 ns step in a run of the same time. The median accepted step is 14 to 17 ps in all three runs, because the edges of the clock tree and the flip-flops set the step, not the ceiling. It was not run at the other corners.
+- reltol = 1e-3 in the power-up deck alone stopped at ss_cold at 49.7 ns with 'timestep too small' on VDDD.
+- The wake testbench holds 280 of its 11345 time points at tt before PD falls at 332.7 ns, so an earlier PD edge would save about 1 %. It was not changed. The wake and offset testbenches stop 12.5 and 17.5 ns after the last DVALID pulse that their scripts read, so neither can stop sooner.
+- The shared fixture, the wake and the offset testbenches are unchanged. Their decks already save only the nodes that the measures and scripts read. No accuracy setting of the fixture was tried in this step, because its proof needs convert at the four corners, offset and wake, about 90 CPU-minutes.
+
+### Benches that serve no row
+
+The sign-off run of commit 8587718 noted "not run, as no row uses them: seq_cosim, standby_seq, seq_convert", so these benches cost nothing in a sign-off. Run alone at tt with `signoff sim`, seq_cosim took 4.3 CPU-seconds.
