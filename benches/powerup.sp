@@ -100,8 +100,8 @@ Cdofs   dofs   0 5f
 * the running current over the seven cycles from the first edge after
 * release to the first frame at 707.5 ns.
 * The drop of the switched rail is taken from release to the end of the run,
-* the second cycle of the first frame. Its worst moment is the first edge of
-* that frame at every corner, so the run stops one cycle later (same note).
+* the second cycle of the first frame. Its worst moment lies at the first
+* edge of that frame, so the run stops one cycle later (same note).
 * The KLU solver suits the large sparse matrix of the kit-cell sequencer. A
 * 5 ns step ceiling stopped the run at ss_cold with 'timestep too small', and
 * so did 2 ns, so the step stays at the 0.5 ns print step.

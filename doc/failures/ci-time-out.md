@@ -83,7 +83,7 @@ The power-up and standby testbenches were shortened to the events that their row
 
 ### Power-up testbench
 
-PD now falls 0.1 ns after the first rising CLK edge (20.1 ns, 10 ns after the supply ramp) in place of the third (145.1 ns), so every event comes 125 ns sooner and the first frame starts at 707.5 ns. The largest rail drop lay at the first edge of the first frame at every corner (833.6 ns before, 38.02 mV at tt against 27.0 to 34.1 mV at the idle edges and 29.4 to 29.7 mV at the next two edges), so the run now stops at 802.5 ns, just after the falling edge of the frame's second cycle. It stopped 32.5 ns into the third cycle before. The running current, which no row judges, is averaged over the seven cycles between release and the first frame. The step ceiling stays at 0.5 ns and the solver settings are unchanged.
+PD now falls 0.1 ns after the first rising CLK edge (20.1 ns, 10 ns after the supply ramp) in place of the third (145.1 ns), so every event comes 125 ns sooner and the first frame starts at 707.5 ns. In the waveforms of the runs before at tt and ss_cold, the largest rail drop lay at the first edge of the first frame (833.6 ns before, 38.02 mV at tt against 27.0 to 34.1 mV at the idle edges and 29.4 to 29.7 mV at the next two edges), so the run now stops at 802.5 ns, just after the falling edge of the frame's second cycle. rail_drop_mv is unchanged at ss_hot and ff_hot too, so the worst moment lies inside the shorter run at every corner. It stopped 32.5 ns into the third cycle before. The running current, which no row judges, is averaged over the seven cycles between release and the first frame. The step ceiling stays at 0.5 ns and the solver settings are unchanged.
 
 The figures before and after are listed below, with a tenth of each margin.
 
