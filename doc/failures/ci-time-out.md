@@ -105,7 +105,7 @@ The cost of each run is listed below.
 | ss_hot | 5182, 4477 | not measured, 527 |
 | ff_hot | 5006, 4313 | 531, 418 |
 
-The runs before at tt and ss_cold ran side by side under a load similar to that of the runs after at tt and ss_hot. The run before at ff_hot (the old deck in `signoff sim`, with the same figures as the sign-off run) ran later on a less loaded machine than the run after, so its saving is understated. Over the four corners the testbench takes about 13 CPU-minutes less. In the sign-off run of commit 8587718 each power-up corner took 12.3 to 13.3 minutes of wall time.
+The runs before at tt and ss_cold ran side by side under a load similar to that of the runs after at tt and ss_hot. The run before at ff_hot (the old deck in `signoff sim`, with the same figures as the sign-off run) ran later on a less loaded machine than the run after, so its saving is understated. The three corners measured both ways took 524 CPU-seconds less together, about 27 %. In the sign-off run of commit 8587718 each power-up corner took 12.3 to 13.3 minutes of wall time.
 
 ### Standby testbench
 
