@@ -128,6 +128,18 @@ At ff_hot the old deck took 126.7 CPU-seconds and the new one 91.1, in separate 
 - The wake testbench holds 280 of its 11345 time points at tt before PD falls at 332.7 ns, so an earlier PD edge would save about 1 %. It was not changed. The wake and offset testbenches stop 12.5 and 17.5 ns after the last DVALID pulse that their scripts read, so neither can stop sooner.
 - The shared fixture, the wake and the offset testbenches are unchanged. Their decks already save only the nodes that the measures and scripts read. No accuracy setting of the fixture was tried in this step, because its proof needs convert at the four corners, offset and wake, about 90 CPU-minutes.
 
+### Time-outs
+
+The longest wall time of each macro testbench in the sign-off run of commit 8587718 is listed below against its time-out. The power-up runs after took at most 9.2 minutes of wall time, and the standby runs 1.7.
+
+| Bench | Longest run (min) | Time-out (min) |
+|---|---|---|
+| wake | 4.0 | 30 |
+| standby | 2.1 | 20 |
+| aon | 0.3 | 3 |
+| powerup | 13.3 | 40 |
+| offset | 19.8 | 70 |
+
 ### Benches that serve no row
 
-The sign-off run of commit 8587718 noted "not run, as no row uses them: seq_cosim, standby_seq, seq_convert", so these benches cost nothing in a sign-off. Run alone at tt with `signoff sim`, seq_cosim took 4.3 CPU-seconds.
+The sign-off run of commit 8587718 noted "not run, as no row uses them: seq_cosim, standby_seq, seq_convert", so these benches cost nothing in a sign-off. Run alone at tt with `signoff sim`, seq_cosim took 4.3 CPU-seconds and standby_seq 191 (3.2 minutes of wall time), both inside the default time-out of 30 minutes. seq_convert, which simulates 1.65 us of the routed sequencer with the Sparse 1.3 solver and a 1 ns ceiling, had not finished at tt when its 18-minute time-out stopped it after 1082 CPU-seconds. Its time-out is now 60 minutes, three times the run so far. Its full length was not measured.
