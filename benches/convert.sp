@@ -20,10 +20,7 @@ VOFS   ofs_en 0 0
 * upper-segment decision has little margin. Each step comes 10 ns after the
 * sampling instant of the frame before, so a large step lands on a held
 * sample.
-.param l1 = 0.9186 l2 = 0.0442 l3 = 0.7938 l4 = 0.1696
-.param l5 = 0.6684 l6 = 0.2941 l7 = 0.5440 l8 = 0.4186
-.param e1 = '765.5/1024' e2 = '253.5/1024' e3 = '515.5/1024'
-.param e4 = '771.5/1024' e5 = '259.5/1024' e6 = '509.5/1024'
+.include $ROOT/benches/convert_levels.spice
 VINS   vin_src 0 PWL(0 {l1*vrefh}
 + 1.06125u {l1*vrefh} 1.06225u {l2*vrefh}
 + 2.06125u {l2*vrefh} 2.06225u {l3*vrefh}
@@ -52,7 +49,7 @@ CPIN   vin 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda#branch vrefh#branch xdut.xcore.brgm
+save dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vdda#branch vrefh#branch xdut.xcore.brgm xdut.xcore.topm xdut.xcore.topr xdut.clkc
 run
 * current over frames 1 to 12, whole frames at 1 MS/s
 meas tran ia_vdda avg vdda#branch from=1.895u to=13.895u
@@ -63,7 +60,7 @@ let vrefh_ua = -ia_vrefh * 1e6
 echo "active_ua = $&active_ua"
 echo "vrefh_ua = $&vrefh_ua"
 echo "bridge_min_v = $&bridge_min_v"
-wrdata convert.dat v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+wrdata convert.dat v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.xcore.topm) v(xdut.xcore.topr) v(xdut.clkc)
 rusage totcputime
 .endc
 .end

@@ -30,8 +30,7 @@ VOFS   ofs_en 0 PWL(0 0
 * ----------------------------------------------------------------------------
 * Each level holds for its two frames, and steps 10 ns after the sampling
 * instant of the second.
-.param l1 = 0.9186 l2 = 0.0442 l3 = 0.7938 l4 = 0.1696
-.param l5 = 0.6684 l6 = 0.2941 l7 = 0.5440 l8 = 0.4186
+.include $ROOT/benches/convert_levels.spice
 VINS   vin_src 0 PWL(0 {l1*vrefh}
 + 2.06125u {l1*vrefh} 2.06225u {l2*vrefh}
 + 4.06125u {l2*vrefh} 4.06225u {l3*vrefh}

@@ -113,17 +113,30 @@ def parse_levels(text):
         raise BenchDataError(f"bad level list {text!r}")
 
 
+def read_level_arguments(args):
+    """Fitted and further levels from --levels-file, or from --levels and
+    --extra."""
+    extra = getattr(args, "extra", "")
+    if args.levels_file:
+        if extra:
+            raise BenchDataError("--extra goes with --levels, a level file holds its own")
+        import convert_levels
+        return convert_levels.read_levels(args.levels_file)
+    return parse_levels(args.levels), parse_levels(extra)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--levels", required=True, help="fitted levels, fractions of VREFH - VREFL, in frame order")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--levels-file", help="level file of the testbench (benches/convert_levels.spice)")
+    source.add_argument("--levels", help="fitted levels, fractions of VREFH - VREFL, in frame order")
     parser.add_argument("--extra", default="", help="further levels after them, judged against the same line")
     parser.add_argument("--skip", type=int, default=0, help="frames before the first level")
     args = parser.parse_args(argv)
     try:
-        levels = parse_levels(args.levels)
-        extra = parse_levels(args.extra)
+        levels, extra = read_level_arguments(args)
         codes, times = extract_codes(read_table(args.data), args.vdd)
         wanted = args.skip + len(levels) + len(extra)
         if len(codes) < wanted:
