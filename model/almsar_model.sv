@@ -27,7 +27,7 @@ module almsar_model #(
     // Parameter file
     // -------------------------------------------------------------------------
     localparam int ELEMENTS = 36;
-    localparam int REALS    = ELEMENTS + 5;
+    localparam int REALS    = ELEMENTS + 6;
     localparam int KEYS     = REALS + 2;
     localparam int CORNER   = REALS;
     localparam int SEED     = REALS + 1;
@@ -45,6 +45,7 @@ module almsar_model #(
     real    comparator_offset_v;
     real    comparator_noise_v;
     real    ktc_noise_v;
+    real    sampling_offset_v;
 
     function automatic int key_index(input string key);
         for (int i = 0; i < KEYS; i++)
@@ -76,6 +77,7 @@ module almsar_model #(
         key_name[ELEMENTS + 2] = "comparator_offset_v";
         key_name[ELEMENTS + 3] = "comparator_noise_v";
         key_name[ELEMENTS + 4] = "ktc_noise_v";
+        key_name[ELEMENTS + 5] = "sampling_offset_v";
         key_name[CORNER]       = "corner";
         key_name[SEED]         = "seed";
         foreach (key_count[i]) key_count[i] = 0;
@@ -122,6 +124,7 @@ module almsar_model #(
         comparator_offset_v = value[ELEMENTS + 2];
         comparator_noise_v  = value[ELEMENTS + 3];
         ktc_noise_v         = value[ELEMENTS + 4];
+        sampling_offset_v   = value[ELEMENTS + 5];
 
         if (comparator_noise_v < 0.0)
             $fatal(1, "almsar_model: %s: key 'comparator_noise_v' is negative", file);
@@ -212,6 +215,7 @@ module almsar_model #(
     real topm        = 0.0;
     real topr        = 0.0;
     real unary_high  = 0.0;
+    real residue     = 0.0;
 
     // $dist_normal returns integers, so the draw is made in millionths of sigma
     function real gaussian(input real sigma);
@@ -237,8 +241,9 @@ module almsar_model #(
         topr = offset_weight * ((ofs ? VREFH : VREFL) - VREFL);
 
         // Latch, held until the next CLKC edge
+        residue    = topm - topr + sampling_offset_v + ktc_draw;
         noise_draw = gaussian(comparator_noise_v);
-        cmp <= topm - topr + ktc_draw + noise_draw > comparator_offset_v;
+        cmp <= residue + noise_draw > comparator_offset_v;
     end
 
 endmodule

@@ -78,10 +78,13 @@ module almsar_stimulus;
 
     // The next frame's input and offset are set in the low phase after
     // DVALID, which is ahead of both its take point and its sampling instant.
+    real residue = 0.0;
+
     task automatic convert(input real level, input logic offset, output int code);
         vin    = level;
         ofs_en = offset;
         @(posedge dvalid);
+        residue = model.residue;
         @(negedge clk);
         waited = 0;
         if (dofs !== offset)
@@ -157,11 +160,11 @@ module almsar_stimulus;
             end
         end
         $fdisplay(out, "# mode levels vrefh %.6f", vrefh);
-        $fdisplay(out, "# fraction code");
+        $fdisplay(out, "# fraction code residue_v");
 
         foreach (fractions[n]) begin
             convert(fractions[n] * vrefh, 1'b0, code);
-            $fdisplay(out, "%.9f %0d", fractions[n], code);
+            $fdisplay(out, "%.9f %0d %.9e", fractions[n], code, residue);
         end
     endtask
 

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model_agreement.py   model codes against transistor codes, eight levels
+# model_agreement.py   model codes and residues against the transistors
 # ============================================================================
 """Runs after the convert testbench. It simulates the blocks that set the
 model's parameters at the same corner (scripts/model_params.py), converts
-the eight levels with the model, and prints the worst difference from the
-transistor codes of the same levels.
+the fitted levels with the model, and prints the worst difference from the
+transistor codes of the same levels. It also prints, at each level, TOPM -
+TOPR at the last rising edge of the latch clock before DVALID against the
+model's residue at its last decision, in LSB at the top plates, and the
+worst of these differences.
 
 The transistor transient is noiseless, so the model runs here with both of
 its noise terms at zero.
@@ -17,7 +20,7 @@ import sys
 
 import model_params
 import model_run
-from convert_codes import BenchDataError, extract_codes, parse_levels, read_table
+from convert_codes import BenchDataError, column, extract_codes, read_level_arguments, read_table
 
 
 def worst_difference(model, transistor):
@@ -27,6 +30,84 @@ def worst_difference(model, transistor):
     differences = [abs(m - t) for m, t in zip(model, transistor)]
     worst = max(range(len(differences)), key=lambda index: differences[index])
     return differences[worst], worst
+
+
+def worst_residue(differences):
+    """Largest |difference| and the index where it occurs."""
+    if not differences:
+        raise BenchDataError("no residues to compare")
+    worst = max(range(len(differences)), key=lambda index: abs(differences[index]))
+    return abs(differences[worst]), worst
+
+
+def crossings(time, values, threshold, rising=True):
+    """Times at which values cross threshold in one direction, interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < threshold <= after) if rising else (before >= threshold > after):
+            share = (threshold - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, instant):
+    """values interpolated at instant, which must lie inside time."""
+    if not time[0] <= instant <= time[-1]:
+        raise BenchDataError(f"{instant:.4g} s lies outside the record")
+    high = next(index for index, moment in enumerate(time) if moment >= instant)
+    if time[high] == instant or high == 0:
+        return values[high]
+    share = (instant - time[high - 1]) / (time[high] - time[high - 1])
+    return values[high - 1] + share * (values[high] - values[high - 1])
+
+
+def transistor_residues(columns, vdd, count):
+    """TOPM - TOPR at the last rising edge of the latch clock before each of
+    the first count rising edges of DVALID."""
+    time = column(columns, "time")
+    plates = [m - r for m, r in zip(column(columns, "topm"), column(columns, "topr"))]
+    valid = crossings(time, column(columns, "dvalid"), vdd / 2)
+    latch = crossings(time, column(columns, "clkc"), vdd / 2)
+    if len(valid) < count:
+        raise BenchDataError(f"{len(valid)} DVALID pulses, {count} expected")
+    residues, previous = [], time[0]
+    for frame, edge in enumerate(valid[:count]):
+        inside = [moment for moment in latch if previous < moment < edge]
+        if not inside:
+            raise BenchDataError(f"no latch edge ahead of DVALID of frame {frame}")
+        residues.append(value_at(time, plates, inside[-1]))
+        previous = edge
+    return residues
+
+
+def top_plate_lsb(params, vrefh):
+    """One input LSB at the top plates from the model's weights: the upper
+    units and the sampling unit, which together take VIN."""
+    try:
+        lines = open(params).read().splitlines()
+    except OSError as error:
+        raise BenchDataError(f"cannot read {params}: {error}")
+    values = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and not fields[0].startswith("#"):
+            values[fields[0]] = fields[1]
+    keys = [f"weight_{k}" for k in range(31)] + ["sample_weight"]
+    try:
+        total = sum(float(values[key]) for key in keys)
+    except (KeyError, ValueError):
+        raise BenchDataError(f"{params} lacks a readable upper weight or sample_weight")
+    if not total > 0 or not vrefh > 0:
+        raise BenchDataError("the top-plate LSB needs positive weights and VREFH")
+    return vrefh / 1024 * total
+
+
+def model_residues(rows):
+    try:
+        return [float(row[2]) for row in rows]
+    except (ValueError, IndexError):
+        raise BenchDataError("a model line lacks its residue")
 
 
 def model_codes(rows, levels):
@@ -70,16 +151,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file of the convert testbench")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--levels", required=True, help="levels, fractions of VREFH - VREFL, in frame order")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--levels-file", help="level file of the testbench; its fitted levels are compared")
+    source.add_argument("--levels", help="levels, fractions of VREFH - VREFL, in frame order")
     model_params.add_run_arguments(parser)
     args = parser.parse_args(argv)
     try:
         model_params.check_run_arguments(args)
-        levels = parse_levels(args.levels)
-        transistor, _ = extract_codes(read_table(args.data), args.vdd)
+        levels, _ = read_level_arguments(args)
+        columns = read_table(args.data)
+        transistor, _ = extract_codes(columns, args.vdd)
         if len(transistor) < len(levels):
             raise BenchDataError(f"{len(transistor)} transistor codes, {len(levels)} expected")
         transistor = transistor[:len(levels)]
+        plates = transistor_residues(columns, args.vdd, len(levels))
 
         folder = os.path.join(args.dir, "model")
         os.makedirs(folder, exist_ok=True)
@@ -92,13 +177,23 @@ def main(argv=None):
                              levels=",".join(f"{level:g}" for level in levels))
         model = model_codes(rows, levels)
         worst, index = worst_difference(model, transistor)
+        lsb = top_plate_lsb(quiet, args.vrefh)
+        residues = model_residues(rows)
+        differences = [(t - m) / lsb for t, m in zip(plates, residues)]
+        residue_worst, residue_index = worst_residue(differences)
     except BenchDataError as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         return 1
-    for level, (m, t) in enumerate(zip(model, transistor)):
+    for level, m in enumerate(model):
         print(f"model_code_{level} = {m}")
+    for level, (t, m, difference) in enumerate(zip(plates, residues, differences)):
+        print(f"top_residue_{level}_lsb = {t / lsb:.4f}")
+        print(f"model_top_residue_{level}_lsb = {m / lsb:.4f}")
+        print(f"model_residue_{level}_lsb = {difference:.4f}")
     print(f"model_worst_level = {index}")
     print(f"model_error_lsb = {worst}")
+    print(f"model_residue_worst_level = {residue_index}")
+    print(f"model_residue_lsb = {residue_worst:.4f}")
     return 0
 
 

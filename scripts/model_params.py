@@ -11,6 +11,7 @@ are those of the run:
   benches/array.sp             element weights and the offset element
   benches/comparator_offset.sp comparator threshold with mismatch
   benches/comparator_noise.sp  comparator noise from .noise, unit capacitance
+  benches/sampling_offset.sp   top-plate offset left by the sampling instant
 
 The kT/C noise of the two top plates, each sampled at VCM, is 2 k T / C_T
 in TOPM - TOPR. The total top-plate capacitance C_T is the 32 sampling
@@ -26,6 +27,7 @@ import re
 import subprocess
 import sys
 
+import sampling_offset
 from array_weights import offset_weight, weights
 from convert_codes import BenchDataError, read_table
 
@@ -138,6 +140,8 @@ def parameters(corner, seed, vrefh, header, netlist, directory):
     unit = figure(found, "unit_ff", "comparator_noise.sp") * 1e-15
     kelvin = figure(found, "kelvin", "comparator_noise.sp")
 
+    sampling = sampling_offset.measure(header, netlist, directory)
+
     sample = sum(element[:UNARY]) / UNARY
     ktc, total = ktc_noise(element[:UNARY] + [sample], unit, kelvin)
 
@@ -149,6 +153,7 @@ def parameters(corner, seed, vrefh, header, netlist, directory):
         "comparator_offset_v": threshold,
         "comparator_noise_v": noise,
         "ktc_noise_v": ktc,
+        "sampling_offset_v": sampling,
     })
     return values, total
 

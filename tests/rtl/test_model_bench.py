@@ -132,7 +132,8 @@ def test_bad_line_stops_the_model(stimulus, tmp_path, line, key, drop):
     assert f"'{key}'" in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("key", ["weight_0", "weight_35", "offset_weight", "ktc_noise_v", "seed", "corner"])
+@pytest.mark.parametrize("key", ["weight_0", "weight_35", "offset_weight", "ktc_noise_v", "sampling_offset_v",
+                                 "seed", "corner"])
 def test_missing_key_stops_the_model(stimulus, tmp_path, key):
     params = write_params(tmp_path / "short.params", **{key: None})
     result = run_image(stimulus, f"+almsar_params={params}", "+mode=levels", f"+out={tmp_path / 'out.txt'}")
@@ -175,6 +176,37 @@ def test_comparator_offset_moves_codes(stimulus, tmp_path, offset_lsb):
     fractions = [0.1001, 0.3337, 0.5719, 0.8123]
     codes = convert_levels(stimulus, tmp_path, params, fractions)
     assert codes == [math.floor(1024 * fraction) + offset_lsb for fraction in fractions]
+
+
+@pytest.mark.parametrize("offset_lsb", [3, -3])
+def test_sampling_offset_moves_codes_the_other_way(stimulus, tmp_path, offset_lsb):
+    # A positive offset on the plates looks like a smaller input
+    params = write_params(tmp_path / "sampling.params", sampling_offset_v=repr(offset_lsb * LSB_TOP))
+    fractions = [0.1001, 0.3337, 0.5719, 0.8123]
+    codes = convert_levels(stimulus, tmp_path, params, fractions)
+    assert codes == [math.floor(1024 * fraction) - offset_lsb for fraction in fractions]
+
+
+def level_residues(stimulus, tmp_path, params, fractions):
+    out = tmp_path / "residues.txt"
+    result = run_image(stimulus, f"+almsar_params={params}", "+mode=levels", f"+out={out}",
+                       "+levels=" + ",".join(repr(fraction) for fraction in fractions))
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+    assert all(len(row) == 3 for row in rows)
+    return [float(row[2]) for row in rows]
+
+
+def test_residue_of_the_last_decision(stimulus, tmp_path):
+    # Code 100 ends on trial 101 and code 101 on trial 101, each 0.25 LSB
+    # above the code's lower edge
+    fractions = [100.25 / 1024, 101.25 / 1024]
+    residues = level_residues(stimulus, tmp_path, IDEAL, fractions)
+    assert residues == pytest.approx([0.75 * LSB_TOP, -0.25 * LSB_TOP], abs=1e-4 * LSB_TOP)
+
+    shifted = write_params(tmp_path / "sampling.params", sampling_offset_v=repr(0.1 * LSB_TOP))
+    moved = level_residues(stimulus, tmp_path, shifted, fractions)
+    assert moved == pytest.approx([0.85 * LSB_TOP, -0.15 * LSB_TOP], abs=1e-4 * LSB_TOP)
 
 
 @pytest.mark.parametrize("key", ["comparator_noise_v", "ktc_noise_v"])
