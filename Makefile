@@ -28,7 +28,7 @@ COSIM_RTL   := rtl/almsar_seq_cosim.sv $(SEQ_RTL)
 SEQ_TB      := tests/rtl/almsar_seq_tb.sv
 RESET_TB    := tests/rtl/almsar_seq_reset_tb.sv
 
-.PHONY: all rtl rtl-test logic-reset synth synth-test layout test convert-tt crossed signoff clean
+.PHONY: all rtl rtl-test logic-reset synth synth-test layout test convert convert-tt crossed signoff clean
 .PHONY: flow flow-spice flow-figures flow-test
 .DELETE_ON_ERROR:
 
@@ -173,6 +173,24 @@ convert-tt: all
 	signoff sim signoff/almsar.toml convert --corner tt --out $(BUILD)/convert-tt \
 	    | tee $(BUILD)/convert-tt.log || true
 	grep -q '^row conversion_tt, met' $(BUILD)/convert-tt.log
+
+# The convert testbench on LEVELS (fractions of VREFH, default its own list)
+# at CORNER. The levels reach the deck through a level file, a copy of the
+# deck and a configuration in $(CONVERT_DIR), whose bench convert_levels adds
+# to the sign-off configuration and changes nothing in it. The post log
+# holds what is printed, and a run without its last figure stops make.
+CORNER      ?= tt
+LEVELS      ?=
+CONVERT_DIR := $(BUILD)/convert
+CONVERT_LOG  = $(CONVERT_DIR)/run/spec/convert_levels/$(CORNER)/post.log
+CONVERT_FIGURES := '^((code|error|model_code|top_residue|model_top_residue|model_residue)_[0-9]+(_lsb)?|fit_gain|fit_offset_lsb|residual_lsb|model_error_lsb|model_residue_lsb) = '
+
+convert: all
+	$(PYTHON) scripts/convert_levels.py --out $(CONVERT_DIR) --levels "$(LEVELS)"
+	signoff sim -j 1 $(CONVERT_DIR)/almsar.toml convert_levels --corner $(CORNER) \
+	    --out $(CONVERT_DIR)/run > $(CONVERT_DIR)/run.log 2>&1 || true
+	@grep -q '^model_residue_lsb = ' $(CONVERT_LOG) 2>/dev/null || { cat $(CONVERT_DIR)/run.log; exit 1; }
+	@grep -E $(CONVERT_FIGURES) $(CONVERT_LOG)
 
 # -----------------------------------------------------------------------------
 # Crossed corners, outside CI
