@@ -38,6 +38,9 @@ VCLKC  clkc   0 0
 VOFS   ofs    0 0
 VTOP   top    0 PWL(0 0 50n 0 50.1n {vdd} 362.5n {vdd} 362.6n 0)
 VTRK   track  0 PWL(0 0 50n 0 50.1n {vdd} 425n {vdd} 425.1n 0)
+
+* Top plates and bridge nodes float in the first hold
+.ic v(xcore.topm)=0 v(xcore.topr)=0 v(xcore.brgm)=0 v(xcore.brgr)=0
 VUP0   up0    0 0
 VUP1   up1    0 0
 VUP2   up2    0 0
