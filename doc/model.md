@@ -4,7 +4,7 @@
 
 The real-number model almsar_model (model/almsar_model.sv) has the pins of the macro and converts like it, so a chip simulation in Icarus can carry the converter without transistors. It instantiates the sequencer RTL (module almsar_seq, rtl/almsar_seq.sv, with rtl/sg13g2_cells.sv for its clock gates) unchanged, and replaces every analog block by the equations of section 3. The sequencer's TOP, CLKC, UP[35:0] and OFS drive the equations, and the comparator decision returns to the sequencer as CMP, so the frame timing, the wake-up and the offset handling are those of the RTL.
 
-The analog side consists of the charge sampled on the 32 upper units, the unary and binary element weights of the main array, the reference-side array with its offset capacitor, and a comparator with offset and seeded Gaussian noise. Every value is a real number in volts, and no fixed-point scaling is used. The weights, the comparator offset and both noise terms are read from a parameter file (section 4). For a corner and seed, its values come from block simulations (Almsar architecture, section 7).
+The analog side consists of the charge sampled on the 32 upper units, the unary and binary element weights of the main array, the reference-side array with its offset capacitor, and a comparator with offset and seeded Gaussian noise. Every value is a real number in volts, and no fixed-point scaling is used. The weights, the sampling offset, the comparator offset and both noise terms are read from a parameter file (section 4). For a corner and seed, its values come from block simulations (Almsar architecture, section 7).
 
 ## 2. Pins
 
@@ -35,13 +35,16 @@ During conversion, with Vb(k) = VREFH where UP[k] is high and VREFL otherwise, a
          + sum_{j=31..35} weight_j (Vb(j) - VREFL)
     topr = offset_weight (Vofs - VREFL)
 
-and the comparator decides
+The residue at the comparator input and the decision are
 
-    CMP = (topm - topr + ktc_draw + noise_draw) > comparator_offset_v
+    residue = topm - topr + sampling_offset_v + ktc_draw
+    CMP     = (residue + noise_draw) > comparator_offset_v
 
-CMP is evaluated at each rising edge of CLKC, the latch clock, with a fresh comparator noise draw, and held until the next one. The sequencer takes it at the following falling edge of CLK. The noise draws come from $dist_normal with the seed of the parameter file, one for every decision and one for every conversion. A noise term with an rms of zero makes no draw.
+CMP is evaluated at each rising edge of CLKC, the latch clock, with a fresh comparator noise draw, and held until the next one. The residue of the last decision of a frame is what the levels mode of the stimulus prints beside the code (section 6). The sequencer takes it at the following falling edge of CLK. The noise draws come from $dist_normal with the seed of the parameter file, one for every decision and one for every conversion. A noise term with an rms of zero makes no draw.
 
 The element sums are read from tables built once from the weights, eight UP bits a lookup, because a loop over the 36 elements at every decision added about 20 s of CPU time to a ramp of 16 hits in Icarus. The tables hold the same sums for every UP pattern, thermometer or not.
+
+The term sampling_offset_v is the charge that the sampling instant leaves on the top plates, as a voltage on TOPM - TOPR (section 9). A positive offset lowers the codes.
 
 With the ideal parameter file tests/cases/model_ideal.params (weights 32/1024/1.05 for the upper units and 16 to 1 units over 1024 and 1.05 for the lower elements, no offset, no noise), VREFH = 1 V and VREFL = 0 V, the code is floor(1024 VIN) away from code edges, and 16 higher with the test offset, saturating at 1023. One LSB at the top plates is then VREFH/1024/1.05 (0.930 mV).
 
@@ -62,6 +65,7 @@ The keys are listed below.
 | comparator_offset_v | comparator threshold on topm - topr in volts, CMP high above it |
 | comparator_noise_v | rms noise of one decision in volts at the top plates, not negative |
 | ktc_noise_v | rms sampled noise of both top plates together in volts of topm - topr, not negative |
+| sampling_offset_v | offset of topm - topr that the sampling instant leaves, in volts (section 9) |
 
 ## 5. Use in a chip simulation
 
@@ -110,7 +114,7 @@ The output formats are listed below. Lines that start with `#` carry the mode an
 |---|---|---|
 | ramp | VIN from -overdrive to 1024 + overdrive LSB of VREFH in steps of 1/hits LSB, each value converted in two consecutive frames, first with OFS_EN low and then high | `vin_v code_without_offset code_with_offset` |
 | sine | VIN = VREFH/2 + A sin(2 pi cycles n / samples) at the sampling instant of frame n | `code` |
-| levels | one conversion for each fraction, offset off | `fraction code` |
+| levels | one conversion for each fraction, offset off | `fraction code residue_v`, the residue of the frame's last decision in volts |
 
 The CPU times below were measured with `/usr/bin/time` around vvp on the development machine, which other jobs shared. The sequencer decodes its thermometer code with a shift, which cut the ramp from 22.4 to 25.4 s (four runs with a loop over the 31 units) to the figure below.
 
@@ -130,6 +134,7 @@ The model leaves out the following parts of the macro.
 - The element drivers, the preamplifier and the bias settle at once. The model has no settling error, no input bandwidth and no VCM error after wake-up.
 - The comparator has no hysteresis, kickback or metastability, and its noise is one Gaussian draw a decision.
 - The noise terms come from .noise analyses, because ngspice has no periodic noise analysis and its devices are silent in transient. They are estimates.
+- The sampling offset is one value a corner, taken with VIN at VREFL. On transistors the offset grows with the input level, by about 0.05 LSB over the range at tt and 0.18 LSB at ff_hot, which the model does not follow (section 9).
 
 ## 8. Logic bench
 
@@ -153,6 +158,55 @@ The results below were obtained with the sequencer RTL of commit deaf371. The be
 |---|---|---|
 | logic bench | `make -s logic` | unknown_outputs = 0, failures = 0, 788 codes checked, about 1 s of CPU |
 | planted fault ofs_midframe, OFS_EN taken at the edge that starts cycle 9 | bench on a copy with tests/faults/ofs_midframe.patch applied | 2734 failures, in the ramp, level, offset-change, power-down and reset cases |
-| model and bench tests | `python3 -m pytest -q tests/rtl/test_model_bench.py` | 33 passed |
+| model and bench tests | `python3 -m pytest -q tests/rtl/test_model_bench.py` | 37 passed (this branch) |
 
-The tests in tests/rtl/test_model_bench.py cover the following: the bench on the RTL as it is and on the patched copy, the bench with weight_31 doubled in the parameter file (failures above zero), a missing file, bad lines and missing keys (non-zero exit with the key named), ideal codes at ten levels and over a ramp of two hits a code with and without the offset, a comparator offset of +3 and -3 LSB (codes 3 higher and 3 lower), comparator and kT/C noise of 0.5 LSB rms (a code spread of 0.42 to 0.68 LSB rms at a mid-code input, the same codes on a rerun, other codes with another seed), a sine record (amplitude and bin), the ramp stopping on a DOFS mismatch with the planted fault, and bad or missing stimulus options.
+The tests in tests/rtl/test_model_bench.py cover the following: the bench on the RTL as it is and on the patched copy, the bench with weight_31 doubled in the parameter file (failures above zero), a missing file, bad lines and missing keys (non-zero exit with the key named), ideal codes at ten levels and over a ramp of two hits a code with and without the offset, a comparator offset of +3 and -3 LSB (codes 3 higher and 3 lower), a sampling offset of +3 and -3 LSB (codes 3 lower and 3 higher), the residue of the last decision at two inputs 0.25 LSB above a code edge (0.75 and -0.25 LSB, each 0.1 LSB higher with a sampling offset of 0.1 LSB), comparator and kT/C noise of 0.5 LSB rms (a code spread of 0.42 to 0.68 LSB rms at a mid-code input, the same codes on a rerun, other codes with another seed), a sine record (amplitude and bin), the ramp stopping on a DOFS mismatch with the planted fault, and bad or missing stimulus options.
+
+## 9. Sampling offset and agreement with the transistors
+
+### 9.1 Cause
+
+The two top-plate switches (XNTM and XNTR in cdac_drive, matched) turn off when VBTOP falls from about VCM + VDDA at the sampling instant. Their channel charge and gate feedthrough, and the settling of VCM after the plates float, which reaches both plates through the preamplifier, move TOPM and TOPR together by about -6 mV at tt. The two plates do not carry the same capacitance, so the same charge moves TOPR further than TOPM and leaves TOPM - TOPR positive. The equations of section 3 hold the charges of the array only, so without the term the model sees 0.09 to 0.13 mV less at the comparator than the transistors do at tt. The offset is fixed once the plates float: on transistors the difference from the equations changes by less than 0.04 LSB from the fourth decision of a frame to the tenth, at every level at tt and ff_hot, and by less than 0.01 LSB over the last four.
+
+The following runs of variants of the sampling-offset testbench (TOP at 362.5 ns, TRACK at 425 ns, read at 456.25 ns, tt, this branch, variants not committed) show the mechanism.
+
+| Variant | Common-mode step of the plates | TOPM - TOPR |
+|---|---|---|
+| as the testbench, without its initial condition | -6.0 mV | 0.128 mV |
+| 10 fF added from TOPR to ground | -6.0 mV | 0.076 mV |
+| VCM held by 100 nF | -5.1 mV | 0.095 mV |
+| plates tracking from time zero, so that the boost capacitor of the top-plate sampler never charges (VBTOP 1.20 V in place of 1.74 V), read after ten latch cycles | -3.2 mV | 0.003 mV |
+
+The offset therefore scales with the charge that the switches give the plates, and 10 fF on TOPR takes away 0.052 mV of it, which puts the excess capacitance of TOPM over TOPR at about 25 fF.
+
+### 9.2 Testbench
+
+The testbench benches/sampling_offset.sp feeds the analog core from its own bias cell, samplers and cdac_drive, with the extracted array as in the other block testbenches. VIN sits at VREFL and every element stays at VREFL, where the equations give zero for any weights, so the plates carry the sampling offset alone. The plates hold for 50 ns, so that the boost capacitor of the top-plate sampler charges as after a conversion, and then track for five CLK cycles as in the macro. scripts/sampling_offset.py reads TOPM - TOPR half a CLK cycle after TRACK falls, where the first latch edge of a frame comes, and scripts/model_params.py writes it as sampling_offset_v for every parameter file. The run took 8.5 CPU-seconds at tt.
+
+### 9.3 Agreement
+
+The convert testbench prints, at each of the eight levels, TOPM - TOPR at the last rising edge of the latch clock before DVALID (top_residue_N_lsb), the model's residue at its last decision (model_top_residue_N_lsb) and their difference (model_residue_N_lsb), in input LSB at the top plates, that is VREFH/1024 times the summed weights of the 31 upper units and the sampling unit. The worst difference is model_residue_lsb, which the row model_residue holds to 0.25 LSB at every corner.
+
+The table below gives both agreement figures at the four corners, without the term (sampling_offset_v set to 0 in the same parameter file) and with it. The transistor runs are `signoff sim signoff/almsar.toml convert` on this branch (tt and ff_hot at commit 219b878, ss_cold and ss_hot with the same deck before it and the post command run again at 219b878).
+
+| Corner | sampling_offset_v | model_error_lsb without | model_error_lsb with | model_residue_lsb without | model_residue_lsb with |
+|---|---|---|---|---|---|
+| tt | 0.123 mV (0.169 LSB) | 1 | 0 | 0.172 | 0.051 |
+| ss_cold | 0.061 mV (0.083 LSB) | 0 | 1 | 0.110 | 0.057 |
+| ss_hot | 0.075 mV (0.098 LSB) | 1 | 0 | 0.134 | 0.061 |
+| ff_hot | 0.157 mV (0.216 LSB) | 1 | 0 | 0.382 | 0.166 |
+
+At ss_cold the level 0.2941 ends 0.03 LSB from the decision threshold, so a residue difference of -0.027 LSB flips its code from 301 to 300. The residue difference at each level at tt is given below.
+
+| Level | Transistor code | Model code without | Model code with | Difference without | Difference with |
+|---|---|---|---|---|---|
+| 0.9186 | 940 | 940 | 940 | 0.150 | -0.020 |
+| 0.0442 | 45 | 45 | 45 | 0.119 | -0.051 |
+| 0.7938 | 812 | 812 | 812 | 0.172 | 0.003 |
+| 0.1696 | 173 | 173 | 173 | 0.133 | -0.036 |
+| 0.6684 | 684 | 684 | 684 | 0.163 | -0.006 |
+| 0.2941 | 300 | 301 | 300 | 0.145 | -0.025 |
+| 0.5440 | 556 | 557 | 556 | 0.159 | -0.010 |
+| 0.4186 | 428 | 428 | 428 | 0.154 | -0.015 |
+
+The part that is left grows with the input level, from -0.05 to 0.00 LSB at tt and from -0.02 to 0.17 LSB at ff_hot. It too is fixed from the fourth decision on, so it is set at sampling as well, but the testbench at VREFL cannot see it.
