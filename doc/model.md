@@ -213,4 +213,4 @@ The part that is left grows with the input level, from -0.05 to 0.00 LSB at tt a
 
 ### 9.4 Other levels
 
-The levels of the convert testbench are listed once, in benches/convert_levels.spice, which the convert and offset testbenches include and both post scripts read. `make convert LEVELS="0.1 0.5" CORNER=tt` runs the convert testbench on other levels (2 to 14 fractions of VREFH, default the testbench's own list and tt). scripts/convert_levels.py writes a level file, a copy of the deck that includes it and a configuration that adds the bench convert_levels to signoff/almsar.toml into build/convert, so the sign-off configuration is not changed. The deck still runs its 14 frames, and the frames after the last level repeat it, so a run costs as much as the sign-off run. The target prints the codes, the line fit, the model codes and the residues. On this branch at tt (commit 867b650 for the target) the levels 0.1 and 0.5 gave codes 102 and 511 on transistors and in the model, with residue differences of -0.015 and -0.002 LSB, in 724 CPU-seconds.
+The levels of the convert testbench are listed once, in benches/convert_levels.spice, which the convert and offset testbenches include and both post scripts read. `make convert LEVELS="0.1 0.5" CORNER=tt` runs the convert testbench on other levels (2 to 14 fractions of VREFH, default the testbench's own list and tt). scripts/convert_levels.py writes a level file, a copy of the deck that includes it and a configuration that adds the bench convert_levels to signoff/almsar.toml into build/convert, so the sign-off configuration is not changed. The deck still runs its 14 frames, and the frames after the last level repeat it, so a run costs as much as the sign-off run. The target prints the codes, the line fit, the model codes and the residues. At tt (commit 219b878) the levels 0.1 and 0.5 gave codes 102 and 511 on transistors and in the model, with residue differences of -0.015 and -0.002 LSB, in 724 CPU-seconds.
