@@ -56,5 +56,6 @@ CLO dofs 0 5f
 * as it was. xtrtol sets the truncation-error tolerance, which ngspice lowers
 * from 7 to 1 when a circuit holds 'A' devices; 7 moved codes. reltol stays at
 * 1e-4, because 1e-3 moved a code of the offset testbench (see the note on the
-* CI time-out).
-.option method=gear reltol=1e-4 klu xtrtol=3
+* CI time-out). Trapezoidal integration takes 30 to 45 % fewer CPU-seconds
+* than gear with every code of convert, offset and wake unchanged.
+.option method=trap reltol=1e-4 klu xtrtol=3

@@ -46,8 +46,9 @@ XDUT   vdda 0 vddd 0 vrefh vrefl vin clk rst_n pd ofs_en
 * control commands, so that batch ngspice runs the transient once.
 * The KLU solver suits the large sparse matrix of the kit-cell sequencer. A
 * 5 ns step ceiling in place of the 0.5 ns print step moved supply_ua by at
-* most 0.0005 uA at the four corners.
-.option method=gear reltol=1e-4 klu
+* most 0.0005 uA at the four corners, and trapezoidal integration in place
+* of gear by at most 0.0004 uA.
+.option method=trap reltol=1e-4 klu
 .tran 0.5n 0.77u 0 5n uic
 
 .control
