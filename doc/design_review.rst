@@ -136,3 +136,38 @@ The first converter on transistors was reviewed when it landed. The table below 
      - serious
      - The steady code is the last code, at least three frames after the first correct one, and must lie within 30 LSB of the ideal code. The first code is the one from which on every code lies within 2 LSB of the steady code. The wake testbench releases PD just after a rising CLK edge (1.562 us at tt). Behind the header the latest release comes when READY arrives just after an edge, which doc/sequencer.md counts as 1.616 us at ss_hot.
      - wake at every corner (row wake); tests/test_wake_codes.py with stuck, wrong and late codes that must fail
+
+4. Findings on the complete converter
+=====================================
+
+The converter with its extracted array, routed sequencer, model and datasheet was reviewed when it landed. The table below lists the findings on its linearity figures, its model agreement, its conversion target and the cost of its sign-off, with the change that answers each and the run or test that shows it. The findings on mode changes and on the comparator testbenches are listed in signoff/pending until their parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The code-density ramp ran with comparator and kT/C noise, so at 16 hits a code the worst DNL and INL measured the noise: at tt, seed 1, DNL 0.500 LSB against 0.185 from the simulated weights, and inl_corrected 0.290 LSB. An ideal converter with the same noise met the stretch row with the same numbers.
+     - serious
+     - DNL and INL come from a second ramp of the model with both noise terms at zero, INL against the best-fit line. The noisy code pairs still feed the USER-SMILE estimate and the sine keeps its noise. The INL before correction is printed as linearity.inl_lsb. At tt, seed 1, DNL is now 0.1875 LSB and inl_corrected 0.109 LSB (doc/model.md, section 7).
+     - linearity rows dnl, sndr and inl_corrected; tests/test_linearity.py, an ideal converter with 0.3 LSB rms of each noise (printed DNL and INL below 0.07 LSB) and a planted unit pattern found again
+   * - 20
+     - model_agreement compared codes, so a continuous difference of 0.12 to 0.17 LSB at tt flipped two codes and the row stood at its 1 LSB limit at three corners. The transistors carried 0.09 to 0.13 mV more TOPM - TOPR than the model's equations.
+     - serious
+     - The difference comes from the top-plate switches turning off at the sampling instant, whose charge moves TOPR further than TOPM. The model carries it as sampling_offset_v, simulated by benches/sampling_offset.sp at the run's corner (doc/model.md, section 10). The convert testbench prints TOPM - TOPR at the last latch edge against the model's residue, held by the project row model_residue (at most 0.25 LSB).
+     - convert at every corner (rows model_agreement and model_residue); tests/test_model_residue.py and tests/test_sampling_offset.py
+   * - 21
+     - A user could not convert levels of their own: the eight levels stood in the deck and again in the post command, and make convert-tt ran at tt only.
+     - serious
+     - One list, benches/convert_levels.spice, is included by the convert and offset testbenches and read by both post scripts. make convert CORNER=... LEVELS="..." runs the convert testbench on other levels at any corner through a generated configuration in build/convert, which leaves the sign-off configuration unchanged.
+     - tests/test_convert_levels.py; a run of make convert LEVELS="0.1 0.5" at tt (codes 102 and 511, equal to the model's)
+   * - 22
+     - One CI run cost 237.1 CPU-minutes (211.8 and 11.4 in a sign-off of the same design on this machine), so a machine with two cores could not finish within the 120 minutes of CI. The planted fault drive_swap alone reran 20 linearity runs one after another.
+     - fatal
+     - drive_swap fails the project row dnl_nominal (one linearity run at tt without mismatch, 8.06 LSB with the fault). The macro, power-up and standby testbenches integrate with the trapezoidal rule, with every code unchanged. The power-up and standby testbenches start at the first CLK edge and stop after the last event that they judge. The comparator offset starts from a DC estimate and bisects 4 LSB around it. The cost before and after, and what was not adopted, are in doc/failures/ci-time-out.md.
+     - .ci/run (CPU sum and wall time), a run of .ci/run pinned to two cores; the comparisons in doc/failures/ci-time-out.md

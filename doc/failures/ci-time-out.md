@@ -191,3 +191,47 @@ The longest wall time of each macro testbench in the sign-off run of commit 8587
 ### Benches that serve no row
 
 The sign-off run of commit 8587718 noted "not run, as no row uses them: seq_cosim, standby_seq, seq_convert", so these benches cost nothing in a sign-off. Run alone at tt with `signoff sim`, seq_cosim took 4.3 CPU-seconds and standby_seq 191 (3.2 minutes of wall time), both inside the default time-out of 30 minutes. seq_convert, which simulates 1.65 us of the routed sequencer with the Sparse 1.3 solver and a 1 ns ceiling, had not finished at tt when its 18-minute time-out stopped it after 1082 CPU-seconds. Its time-out is now 60 minutes, three times the run so far. Its full length was not measured.
+
+## Trapezoidal integration
+
+The macro testbenches (through benches/macro_fixture.spice), the power-up testbench and the standby testbench now integrate with the trapezoidal rule in place of gear, with KLU, reltol = 1e-4, xtrtol = 3 and the step ceilings unchanged. Each was run with `signoff sim` at every corner where a row reads it, on the decks of the sign-off run of commit 8587718 or, for the power-up and standby testbenches, on their shortened decks above, and compared with gear.
+
+The wake testbench at tt was first run in four variants side by side, each with the same four codes (428) and first_code_us 1.5624 to 1.5625.
+
+| Fixture setting | CPU s |
+|---|---|
+| gear, xtrtol = 3 (before) | 202.3 |
+| gear, xtrtol = 5 | 177.1 |
+| gear, abstol = 1e-10, vntol = 1e-5 | 203.2 |
+| trap, xtrtol = 3 (adopted) | 142.2 |
+| trap, xtrtol = 5 | 150.8 |
+
+With the trapezoidal rule, every code of the macro testbenches is unchanged: the 56 codes of convert at the four corners, the 16 codes of offset at tt and the 16 codes of wake. The other figures moved as follows, against a tenth of each margin.
+
+| Figure | Largest change | Tenth of margin |
+|---|---|---|
+| convert.residual_lsb (4 corners) | 0 | 0.15 |
+| convert.active_ua (tt) | +0.03 uA | 6.8 uA |
+| convert.bridge_min_v (4 corners) | +0.22 mV (ff_hot) | 1.3 mV |
+| convert.model_residue_lsb (4 corners, against the gear runs of the same deck) | 0.003 LSB | 0.0084 LSB (ff_hot) |
+| offset.step_min_lsb, step_max_lsb | 0.002 LSB | 0.137 LSB |
+| offset.step_spread_lsb | 0.0012 LSB | 0.023 LSB |
+| wake.vcm_error_mv (4 corners) | 0.0012 mV | 0.97 mV |
+| powerup.ready_to_release_ns (4 corners) | 0.012 ns | 2.4 ns |
+| powerup.vddd_droop_mv (4 corners) | 0.015 mV | 0.24 mV (ff_hot) |
+| powerup.rail_drop_mv (4 corners) | 0.037 mV | 0.85 mV (ff_hot) |
+| standby.supply_ua (4 corners) | 0.0004 uA | 0.317 uA (ff_hot) |
+
+The CPU time of each run fell as listed below. The runs shared the machine with up to seven others, so the figures compare only roughly.
+
+| Bench | gear, CPU s a run | trap, CPU s a run |
+|---|---|---|
+| convert, ngspice and post (about 830 s of gear estimated from the wall time of the sign-off run) | about 830 | 489 |
+| offset at tt | 1012 | 535 |
+| wake | 202 to 239 | 142 to 152 |
+| power-up (shortened deck) | 418 to 527 | 358 (three corners), 396 (ss_cold) |
+| standby (shortened deck), four corners side by side | 67 | 59 |
+
+## Array testbench with trapezoidal integration (not adopted)
+
+The array testbench of the linearity testbench and of the array's configuration was run with the trapezoidal rule at the four corners and 20 samples at tt (`signoff sim signoff/cdac_array.toml array`). The element weights moved by up to 0.0096 LSB at the samples, 0.008 at tt and 0.015 LSB at ss_cold and ss_hot, and array.dnl_lsb by up to 0.007 LSB. The weights measure capacitor mismatch, and 0.015 LSB is more than the 0.01 LSB to which a cheaper weight solve was held above, so the array testbench keeps gear.
