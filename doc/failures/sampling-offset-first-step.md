@@ -6,7 +6,7 @@ The first version of the sampling-offset testbench ran at tt, ss_hot and ff_hot,
 
 ## Cause
 
-The testbench starts in a hold, with TOP and TRACK low and the top plates and bridge nodes floating. With no initial condition, the operating point left those nodes undefined, and the first step at ss_cold did not converge.
+The testbench starts in a hold, with TOP and TRACK low and the top plates and bridge nodes floating. With no initial condition on those nodes, the first time step at ss_cold did not converge.
 
 ## Fix
 
