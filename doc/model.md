@@ -122,7 +122,7 @@ The CPU times below were measured with `/usr/bin/time` around vvp on the develop
 
 | Run | Frames | CPU time |
 |---|---|---|
-| ramp, 16 hits, tt parameters of the linearity bench | 32898 | 9.7 s |
+| ramp, 16 hits, ideal parameters | 34818 | 10.5 s |
 | ramp, 16 hits, +pairs=0, ideal parameters | 17409 | 4.4 s |
 | sine, 4096 samples | 4096 | 2.4 to 3.3 s |
 
