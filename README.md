@@ -105,7 +105,11 @@ On a fresh machine, one conversion run at the typical corner (eight levels and s
 
     make convert-tt
 
-It exits 0 when signoff judges the row conversion_tt met, and non-zero otherwise. On the development machine it took 11.5 CPU-minutes (696 s of wall time, one ngspice thread, nothing else running, commit f08bd72), and machines of this kind differ two to three times in speed. The whole CI (build, tests, sign-off, pending list) is
+It exits 0 when signoff judges the row conversion_tt met, and non-zero otherwise. Levels of one's own (2 to 14 fractions of VREFH) convert at any corner with
+
+    make convert CORNER=ss_hot LEVELS="0.1 0.5"
+
+which prints the transistor codes, their line fit and residuals, the model's codes and the difference between TOPM - TOPR at the last latch edge and the model's residue (default: the eight levels of benches/convert_levels.spice at tt). It writes a level file, a copy of the convert testbench and a configuration into build/convert, and changes nothing in the sign-off configuration. A run costs as much as one convert run of the sign-off, because the testbench keeps its 14 frames. On the development machine it took 11.5 CPU-minutes (696 s of wall time, one ngspice thread, nothing else running, commit f08bd72), and machines of this kind differ two to three times in speed. The whole CI (build, tests, sign-off, pending list) is
 
     bash .ci/run
 
