@@ -224,7 +224,7 @@ def plots(run, folder, label):
     axes[1].plot(density["code"], density["inl"], linewidth=0.6)
     axes[1].set_ylabel("INL (LSB)")
     axes[1].set_xlabel("code")
-    axes[0].set_title(f"Code density, model, {label}", fontsize=9)
+    axes[0].set_title(f"Code density, noiseless model, {label}", fontsize=9)
     for axis in axes:
         axis.grid(linewidth=0.3)
     figure.tight_layout()
