@@ -169,5 +169,5 @@ The converter with its extracted array, routed sequencer, model and datasheet wa
    * - 22
      - One CI run cost 237.1 CPU-minutes (211.8 and 11.4 in a sign-off of the same design on this machine), so a machine with two cores could not finish within the 120 minutes of CI. The planted fault drive_swap alone reran 20 linearity runs one after another.
      - fatal
-     - drive_swap fails the project row dnl_nominal (one linearity run at tt without mismatch, 8.06 LSB with the fault). The macro, power-up and standby testbenches integrate with the trapezoidal rule, with every code unchanged. The power-up and standby testbenches start at the first CLK edge and stop after the last event that they judge. The comparator offset starts from a DC estimate and bisects 4 LSB around it. The cost before and after, and what was not adopted, are in doc/failures/ci-time-out.md.
+     - drive_swap fails the project row dnl_nominal (one linearity run at tt without mismatch, 8.06 LSB with the fault), and preamp_pair_third_width the project row comparator_offset_nominal (one run at tt without mismatch, 36.8 LSB with the fault). The macro, power-up and standby testbenches integrate with the trapezoidal rule, with every code unchanged. The power-up and standby testbenches start at the first CLK edge and stop after the last event that they judge. The comparator offset starts from a DC estimate and bisects 4 LSB around it. The cost before and after, and what was not adopted, are in doc/failures/ci-time-out.md.
      - .ci/run (CPU sum and wall time), a run of .ci/run pinned to two cores; the comparisons in doc/failures/ci-time-out.md
