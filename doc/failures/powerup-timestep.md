@@ -14,4 +14,4 @@ Not found yet.
 
 ## Fix
 
-The planted fault now runs on the always-on testbench (benches/aon.sp), which has the cell and the header with a capacitor for the sequencer, and fails its row aon_hold (ready_to_hold_ns -37.1 at ss_cold); CI counts the fault caught. The crossed case stays in signoff/pending (crossed_powerup), because trap has not been run against gear at the locked corners.
+The planted fault now runs on the always-on testbench (benches/aon.sp), which has the cell and the header with a capacitor for the sequencer, and fails its row aon_hold (ready_to_hold_ns -37.1 at ss_cold); CI counts the fault caught. The power-up testbench now integrates with the trapezoidal rule, which moved no figure at the four locked corners by more than 0.04 mV or 0.02 ns against gear (CI time-out note, section Trapezoidal integration). With it the testbench runs through at all eight crossed corners, at ss, -40 C and 1.32 V with powerup_ready 30.9 ns, powerup_droop 8.48 mV and powerup_rail_drop 37.2 mV (commit 82a354b, doc/corners.md), so the crossed case is closed.
