@@ -94,7 +94,7 @@ The wake testbench releases PD just after a rising edge, the worst phase, and me
 
 ## 5. Electrical characteristics
 
-The table below lists every row of the specification and the project's own rows over the four corners (tt at 1.20 V and 27 C, ss at 1.08 V and -40 C, ss at 1.08 V and 125 C, ff at 1.32 V and 125 C, with the kit's worst-case and best-case passive corners), as the `signoff run` of signoff/almsar.toml in .ci/run printed them on a clean clone of commit 65cecd2, which ended with SIGNOFF PASS. Min and Max are over corners and samples, and Typ is the value at tt (the mean of the tt samples for a sampled row). Source says whether the figure comes from the transistors, the real-number model or the logic. Every macro testbench simulates the extracted capacitor array and the other analog blocks as schematics, although signoff's status reads "on the schematic". The tables between the generated markers are written by scripts/datasheet.py from that run's spec/table.md and spec/values.csv.
+The table below lists every row of the specification and the project's own rows over the four corners (tt at 1.20 V and 27 C, ss at 1.08 V and -40 C, ss at 1.08 V and 125 C, ff at 1.32 V and 125 C, with the kit's worst-case and best-case passive corners), as the `signoff run` of signoff/almsar.toml in .ci/run printed them on a clean clone of commit b94a439 (four cores), which ended with SIGNOFF PASS. Min and Max are over corners and samples, and Typ is the value at tt (the mean of the tt samples for a sampled row). Source says whether the figure comes from the transistors, the real-number model or the logic. Every macro testbench simulates the extracted capacitor array and the other analog blocks as schematics, although signoff's status reads "on the schematic". The tables between the generated markers are written by scripts/datasheet.py from that run's spec/table.md and spec/values.csv.
 
 <!-- generated: almsar characteristics -->
 | Row | Parameter | Limit | Min | Typ | Max | Unit | Source | Status |
@@ -102,13 +102,13 @@ The table below lists every row of the specification and the project's own rows 
 | conversion_tt | eight fixed levels, worst code error after a straight-line fit, typical corner | at most 2 | 0.475 | 0.475 | 0.475 | LSB | transistors | met on the schematic |
 | conversion | eight fixed levels, worst code error after a straight-line fit | at most 2 | 0.436 | 0.475 | 0.475 | LSB | transistors | met on the schematic |
 | wake | power-down release to the first correct code | at most 2 | 1.56 | 1.56 | 1.56 | us | transistors | met on the schematic |
-| standby_current | power-down current of VDDA and VDDD, sequencer cells as transistors | at most 5 | 0.00106 | 0.0242 | 1.83 | uA | transistors | met on the schematic |
-| active_current | VDDA and VREFH current at 1 MS/s | at most 200.0 | 132.0 | 132.0 | 132.0 | uA | transistors | met on the schematic |
-| offset_step_spread | spread of the test-offset top-plate step over the eight levels | at most 0.25 | 0.0199 | 0.0199 | 0.0199 | LSB | transistors | met on the schematic |
-| dnl | worst DNL before any trim, fixed-seed capacitor mismatch | at most 0.9 | 0.312 | 0.4 | 0.5 | LSB | model, 20 samples | met on the schematic |
-| sndr | SNDR near Nyquist with kT/C and comparator noise from .noise | at least 56 | 58 | 59.1 | 59.6 | dB | model, 20 samples | met on the schematic |
-| inl_corrected | INL after MSB-segment correction from offset-pair estimates | at most 0.5 | 0.255 | 0.299 | 0.345 | LSB | model, 20 samples | met on the schematic (stretch) |
-| model_agreement | model code against transistor code at each of the eight levels | at most 1 | 0 | 1 | 1 | LSB | model | met on the schematic |
+| standby_current | power-down current of VDDA and VDDD, sequencer cells as transistors | at most 5 | 0.00106 | 0.0257 | 1.84 | uA | transistors | met on the schematic |
+| active_current | VDDA and VREFH current at 1 MS/s | at most 200.0 | 132.1 | 132.1 | 132.1 | uA | transistors | met on the schematic |
+| offset_step_spread | spread of the test-offset top-plate step over the eight levels | at most 0.25 | 0.0187 | 0.0187 | 0.0187 | LSB | transistors | met on the schematic |
+| dnl | worst DNL before any trim, fixed-seed capacitor mismatch | at most 0.9 | 0.188 | 0.228 | 0.375 | LSB | model, 20 samples | met on the schematic |
+| sndr | SNDR near Nyquist with kT/C and comparator noise from .noise | at least 56 | 58 | 59.1 | 59.7 | dB | model, 20 samples | met on the schematic |
+| inl_corrected | INL after MSB-segment correction from offset-pair estimates | at most 0.5 | 0.0897 | 0.133 | 0.187 | LSB | model, 20 samples | met on the schematic (stretch) |
+| model_agreement | model code against transistor code at each of the eight levels | at most 1 | 0 | 0 | 1 | LSB | model | met on the schematic |
 | bias_startup | supply ramp end to bias current within 5 % of its final value | at most 1 | 0.0404 | 0.0404 | 0.0688 | us | transistors | met on the schematic |
 | bias_loop | peak magnitude of the constant-gm loop gain | at most 0.8 | 0.528 | 0.528 | 0.545 |  | transistors | met on the schematic |
 | logic_bench | failed checks of the self-checking bench around the model | at most 0 | 0 | 0 | 0 |  | logic | met |
@@ -116,8 +116,9 @@ The table below lists every row of the specification and the project's own rows 
 | flow_setup | worst setup slack, slow and fast corners, 5 % derate | at least 0 | 3.83 | 3.83 | 3.83 | ns | logic | met |
 | flow_hold | worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.133 | 0.133 | 0.133 | ns | logic | met |
 | flow_route | violations left after detailed routing | at most 0 | 0 | 0 | 0 |  | logic | met |
-| bridge_min | lowest BRGM voltage over the conversions, so the reset switch never conducts | at least -0.05 | -0.0372 | -0.0336 | -0.0322 | V | transistors | met on the schematic |
-| wake_vcm | VCM at the first sampling instant after release against its final value | at most 10 | 0.0746 | 0.148 | 0.279 | mV | transistors | met on the schematic |
+| bridge_min | lowest BRGM voltage over the conversions, so the reset switch never conducts | at least -0.05 | -0.037 | -0.0335 | -0.0321 | V | transistors | met on the schematic |
+| model_residue | TOPM - TOPR at the last latch edge of a frame against the model's residue at its last decision, worst of the eight levels, in input LSB at the top plates | at most 0.25 | 0.0518 | 0.0518 | 0.165 | LSB | model | met on the schematic |
+| wake_vcm | VCM at the first sampling instant after release against its final value | at most 10 | 0.0748 | 0.149 | 0.279 | mV | transistors | met on the schematic |
 | bias_vcm | VCM against its final value 0.75 us after EN rises, top plates switched on | at most 10 | 0.0011 | 0.0011 | 0.0014 | mV | transistors | met on the schematic |
 | sampler_stress | largest voltage between two terminals of a thin-oxide device, sampling-switch gate-bulk aside | at most 1.65 | 1.38 | 1.42 | 1.5 | V | transistors | met on the schematic |
 | sampler_drive | smallest VBOOST - VIN while on, as a fraction of VDDA | at least 0.85 | 0.891 | 0.906 | 0.91 |  | transistors | met on the schematic |
@@ -127,13 +128,15 @@ The table below lists every row of the specification and the project's own rows 
 | comparator_gain | preamplifier differential gain, loaded by the latch | at least 8 | 8.72 | 11.7 | 13.3 |  | transistors | met on the schematic |
 | comparator_decision | clock to decision for 0.25 LSB at the preamplifier input, worse sign | at most 5 | 0.495 | 0.717 | 1.45 | ns | transistors | met on the schematic |
 | comparator_loop_margin | phase margin of the preamplifier's reference-current loop, from two AC current injections | at least 45 | 58.2 | 58.6 | 66.8 | deg | transistors | met on the schematic |
-| comparator_offset | input-referred offset of preamplifier and latch as a code shift, worst of the samples. The lowest level (0.0442 VREFH, code 45.3) must stay 20 codes above 0 and the highest with the test offset (0.9186 VREFH plus 16, code 956.6) 20 codes below 1023, so the limit is min(45.3 - 20, 1003 - 956.6) = 25 LSB | at most 25 | 0.0575 | 1.54 | 4.11 | LSB | transistors, 20 samples | met on the schematic |
+| comparator_offset | input-referred offset of preamplifier and latch as a code shift, worst of the samples. The lowest level (0.0442 VREFH, code 45.3) must stay 20 codes above 0 and the highest with the test offset (0.9186 VREFH plus 16, code 956.6) 20 codes below 1023, so the limit is min(45.3 - 20, 1003 - 956.6) = 25 LSB | at most 25 | 0.0576 | 1.54 | 4.11 | LSB | transistors, 20 samples | met on the schematic |
+| comparator_offset_nominal | input-referred offset of preamplifier and latch without mismatch as a code shift, the limit of the row comparator_offset, one run | at most 25 | 0.0191 | 0.0191 | 0.0191 | LSB | transistors | met on the schematic |
 | aon_hold | switched rail at 95 % of VDDD to the end of the hold, smaller of two wake-ups of the always-on cell and the header | at least 0 | 22.5 | 32.8 | 40.1 | ns | transistors | met on the schematic |
 | aon_clock_stopped | highest level of the ready flip-flop's clock from 1 ns after the hold ends until PD rises, a tenth of the lowest VDDD | at most 0.12 | 0.00222 | 0.00222 | 0.00302 | V | transistors | met on the schematic |
 | powerup_early | sequencer outputs above a quarter of VDDD before its reset is released, PRE before the hold ends | at most 0 | 0 | 0 | 0 |  | transistors | met on the schematic |
-| powerup_ready | switched rail at 95 % of VDDD to the end of the hold | at least 0 | 24.4 | 33.6 | 38.8 | ns | transistors | met on the schematic |
-| powerup_droop | VDDD droop behind 10 Ohm while the header turns on, 1 % of VDDD | at most 12 | 5.01 | 7.66 | 9.6 | mV | transistors | met on the schematic |
-| powerup_rail_drop | switched rail below VDDD with the sequencer running, 5 % of VDDD | at most 60 | 26.7 | 38 | 51.5 | mV | transistors | met on the schematic |
+| powerup_ready | switched rail at 95 % of VDDD to the end of the hold | at least 0 | 24.4 | 33.7 | 39.6 | ns | transistors | met on the schematic |
+| powerup_droop | VDDD droop behind 10 Ohm while the header turns on, 1 % of VDDD | at most 12 | 4.99 | 7.67 | 9.6 | mV | transistors | met on the schematic |
+| powerup_rail_drop | switched rail below VDDD with the sequencer running, 5 % of VDDD | at most 60 | 26.7 | 38.1 | 51.5 | mV | transistors | met on the schematic |
+| dnl_nominal | worst DNL of the model without mismatch, the specification's DNL limit, one linearity run | at most 0.9 | 0.125 | 0.125 | 0.125 | LSB | model | met on the schematic |
 | offset_step_low | smallest TOPR step of the test offset over the eight levels, nominal 16 LSB | at least 15 | 16.4 | 16.4 | 16.4 | LSB | transistors | met on the schematic |
 | offset_step_high | largest TOPR step of the test offset over the eight levels, nominal 16 LSB | at most 17 | 16.4 | 16.4 | 16.4 | LSB | transistors | met on the schematic |
 | offset_shift_low | smallest code shift from the test offset, same level converted without it | at least 14 | 16 | 16 | 16 | LSB | transistors | met on the schematic |
@@ -169,13 +172,13 @@ Each figure at each corner is listed below, with the worst sample and the number
 | conversion_tt | 0.475 |  |  |  | LSB |
 | conversion | 0.475 | 0.436 | 0.475 | 0.475 | LSB |
 | wake | 1.56 | 1.56 | 1.56 | 1.56 | us |
-| standby_current | 0.0242 | 0.00106 | 0.107 | 1.83 | uA |
-| active_current | 132.0 |  |  |  | uA |
-| offset_step_spread | 0.0199 |  |  |  | LSB |
-| dnl | 0.5 (20) |  |  |  | LSB |
-| sndr | 58.7 (5) | 59 (5) | 58.2 (5) | 58 (5) | dB |
-| inl_corrected | 0.345 (20) |  |  |  | LSB |
-| model_agreement | 1 | 0 | 1 | 1 | LSB |
+| standby_current | 0.0257 | 0.00106 | 0.114 | 1.84 | uA |
+| active_current | 132.1 |  |  |  | uA |
+| offset_step_spread | 0.0187 |  |  |  | LSB |
+| dnl | 0.375 (20) |  |  |  | LSB |
+| sndr | 58.8 (5) | 59 (5) | 58.2 (5) | 58 (5) | dB |
+| inl_corrected | 0.187 (20) |  |  |  | LSB |
+| model_agreement | 0 | 1 | 0 | 0 | LSB |
 | bias_startup | 0.0404 | 0.0426 | 0.0688 | 0.0412 | us |
 | bias_loop | 0.528 | 0.537 | 0.545 | 0.538 |  |
 | logic_bench | 0 |  |  |  |  |
@@ -183,8 +186,9 @@ Each figure at each corner is listed below, with the worst sample and the number
 | flow_setup | 3.83 |  |  |  | ns |
 | flow_hold | 0.133 |  |  |  | ns |
 | flow_route | 0 |  |  |  |  |
-| bridge_min | -0.0336 | -0.0333 | -0.0322 | -0.0372 | V |
-| wake_vcm | 0.148 | 0.265 | 0.279 | 0.0746 | mV |
+| bridge_min | -0.0335 | -0.0333 | -0.0321 | -0.037 | V |
+| model_residue | 0.0518 | 0.0595 | 0.0628 | 0.165 | LSB |
+| wake_vcm | 0.149 | 0.265 | 0.279 | 0.0748 | mV |
 | bias_vcm | 0.0011 | 0.0014 | 0.0013 | 0.0011 | mV |
 | sampler_stress | 1.42 | 1.44 | 1.38 | 1.5 | V |
 | sampler_drive | 0.906 | 0.91 | 0.91 | 0.891 |  |
@@ -195,12 +199,14 @@ Each figure at each corner is listed below, with the worst sample and the number
 | comparator_decision | 0.717 | 1.45 | 1.27 | 0.495 | ns |
 | comparator_loop_margin | 58.6 | 58.2 | 66.8 | 60.6 | deg |
 | comparator_offset | 4.11 (20) |  |  |  | LSB |
+| comparator_offset_nominal | 0.0191 |  |  |  | LSB |
 | aon_hold | 32.8 | 22.5 | 24.2 | 40.1 | ns |
 | aon_clock_stopped | 0.00222 | 0.00258 | 0.00302 | 0.00238 | V |
 | powerup_early | 0 | 0 | 0 | 0 |  |
-| powerup_ready | 33.6 | 24.4 | 25.4 | 38.8 | ns |
-| powerup_droop | 7.66 | 5.99 | 5.01 | 9.6 | mV |
-| powerup_rail_drop | 38 | 26.7 | 32.8 | 51.5 | mV |
+| powerup_ready | 33.7 | 24.4 | 25.8 | 39.6 | ns |
+| powerup_droop | 7.67 | 6.01 | 4.99 | 9.6 | mV |
+| powerup_rail_drop | 38.1 | 26.7 | 32.8 | 51.5 | mV |
+| dnl_nominal | 0.125 |  |  |  | LSB |
 | offset_step_low | 16.4 |  |  |  | LSB |
 | offset_step_high | 16.4 |  |  |  | LSB |
 | offset_shift_low | 16 |  |  |  | LSB |
@@ -210,9 +216,9 @@ Each figure at each corner is listed below, with the worst sample and the number
 
 ## 6. Linearity
 
-DNL, INL and SNDR come from the real-number model (doc/model.md), whose parameters are simulated at the same corner and mismatch seed by the linearity bench: element weights from a transient of the extracted array through cdac_drive with the kit's capacitor mismatch, comparator offset from the comparator offset testbench, comparator noise from .noise with the real bias cell, and kT/C from the sampled capacitance. Transient devices are noiseless in ngspice, so the noise is an estimate from .noise. DNL and INL come from a code-density test of a slow ramp with 16 hits a code, and SNDR from 4096 samples of a coherent sine of 2039 cycles at -1 dBFS, noise included.
+DNL, INL and SNDR come from the real-number model (doc/model.md), whose parameters are simulated at the same corner and mismatch seed by the linearity bench: element weights from a transient of the extracted array through cdac_drive with the kit's capacitor mismatch, comparator offset from the comparator offset testbench, comparator noise from .noise with the real bias cell, and kT/C from the sampled capacitance. Transient devices are noiseless in ngspice, so the noise is an estimate from .noise. DNL and INL come from a code-density test of a slow ramp with 16 hits a code, converted by the model with both noise terms at zero, so that they measure the converter and not its noise. INL is taken against the best-fit (least-squares) line over codes 1 to 1022. SNDR comes from 4096 samples of a coherent sine of 2039 cycles at -1 dBFS, with comparator and kT/C noise.
 
-Over 20 mismatch samples at tt the worst DNL is 0.31 to 0.50 LSB against the limit of 0.9 LSB. SNDR is 58.0 to 59.6 dB over the four corners with five samples each, against at least 56 dB, and the lowest is at ff_hot, where the comparator noise is largest. At tt the model carries 0.129 LSB rms of comparator noise and 0.119 LSB of kT/C noise in input LSB, and 0.18 LSB and 0.14 LSB at ff_hot. The plots below are from the linearity run at tt, sample 1, of the same CI run.
+Over 20 mismatch samples at tt the worst DNL is 0.19 to 0.38 LSB against the limit of 0.9 LSB, and without mismatch it is 0.125 LSB (row dnl_nominal). The INL before any correction is 0.20 to 0.49 LSB over the same samples and 0.10 LSB without mismatch. SNDR is 58.0 to 59.7 dB over the four corners with five samples each, against at least 56 dB, and the lowest is at ff_hot, where the comparator noise is largest. At tt the model carries 0.129 LSB rms of comparator noise and 0.119 LSB of kT/C noise in input LSB, and 0.18 LSB and 0.14 LSB at ff_hot. The plots below are from the linearity run at tt, sample 1, of the same CI run.
 
 ![DNL and INL](plots/dnl_inl.png)
 
@@ -222,7 +228,7 @@ Over 20 mismatch samples at tt the worst DNL is 0.31 to 0.50 LSB against the lim
 
 The offset capacitor is the 16-unit capacitor of the reference-side array, behind a replica of the main bridge, so its step at the comparator matches the main array's 16-unit capacitor with both parasitic networks matched by construction. It switches after sampling while both top plates rest at VCM, so the step does not depend on the input level. The offset testbench measures the top-plate step at eight levels and the code shift of each level.
 
-A code pair is one input converted twice, once with OFS_EN low and once with it high. The pairs feed the segmented INL estimate of the paper on a complete on-chip ADC BIST solution based on the USER-SMILE segmented stimulus error identification algorithm (sections II and III.B). For this converter the MSB segment is the upper five bits, the unary CDAC, and the LSB segment the lower five bits, the binary CDAC. The offset is estimated as the mean code difference, the errors of both segments follow from the decoupled least-squares solution, and the MSB-segment errors are then removed from the code-density INL. The INL left after that correction is the row inl_corrected, a stretch row that gates nothing. It is 0.26 to 0.35 LSB over the 20 samples at tt, against 0.5 LSB, and the offset estimated from the pairs is 16.0 LSB. The offset testbench gives a top-plate step of 16.37 to 16.39 LSB over the eight levels (spread 0.0199 LSB) and a code shift of 16 at every level. The plot below shows the run at tt, sample 1. A straight line in the MSB-segment estimate cannot be told from a small error of the estimated offset, so the estimate is drawn with its line, and the corrected INL has its own best line removed.
+A code pair is one input converted twice, once with OFS_EN low and once with it high. The pairs feed the segmented INL estimate of the paper on a complete on-chip ADC BIST solution based on the USER-SMILE segmented stimulus error identification algorithm (sections II and III.B). For this converter the MSB segment is the upper five bits, the unary CDAC, and the LSB segment the lower five bits, the binary CDAC. The offset is estimated as the mean code difference, the errors of both segments follow from the decoupled least-squares solution, and the MSB-segment errors are then removed from the code-density INL. The INL left after that correction is the row inl_corrected, a stretch row that gates nothing. The code pairs come from a ramp with comparator and kT/C noise, and the INL that is corrected is that of the noiseless ramp. The INL after correction is 0.09 to 0.19 LSB over the 20 samples at tt, against 0.5 LSB, and the offset estimated from the pairs is 15.93 to 16.05 LSB. The offset testbench gives a top-plate step of 16.37 to 16.39 LSB over the eight levels (spread 0.0187 LSB) and a code shift of 16 at every level. The plot below shows the run at tt, sample 1. A straight line in the MSB-segment estimate cannot be told from a small error of the estimated offset, so the estimate is drawn with its line, and the corrected INL has its own best line removed.
 
 ![USER-SMILE estimate](plots/user_smile.png)
 
@@ -244,7 +250,6 @@ The items below are not met or not built. Each stands in signoff/pending with it
 
 | Item | State |
 |---|---|
-| ci_cost | The sign-off runs take more CPU time than the first cut's 122.7 CPU-minutes (doc/failures/ci-time-out.md gives the figures and the attempts). |
-| crossed_powerup | At ss, -40 C and 1.32 V, a crossed corner outside CI, the power-up testbench stops with 'timestep too small' while the rail comes up (doc/corners.md). |
+| ci_cost | The sign-off runs take more than 120 CPU-minutes, and a CI run on two cores does not end within 90 minutes (doc/failures/ci-time-out.md gives the figures and the attempts). |
 | powerdown_entry | No transistor testbench yet asserts PD while the sequencer runs behind the header. The logic bench and the RTL testbench cover it in logic only. |
 | comparator_noise_scale | The comparator testbench refers its noise to a 0.93 mV LSB at the top plates, where the extracted array gives 0.729 mV, so its row understates the noise. The linearity testbench takes the noise in volts, and the row sndr is met at every corner (doc/failures/comparator-noise-scale.md). |
