@@ -235,3 +235,42 @@ The CPU time of each run fell as listed below. The runs shared the machine with 
 ## Array testbench with trapezoidal integration (not adopted)
 
 The array testbench of the linearity testbench and of the array's configuration was run with the trapezoidal rule at the four corners and 20 samples at tt (`signoff sim signoff/cdac_array.toml array`). The element weights moved by up to 0.0096 LSB at the samples, 0.008 at tt and 0.015 LSB at ss_cold and ss_hot, and array.dnl_lsb by up to 0.007 LSB. The weights measure capacitor mismatch, and 0.015 LSB is more than the 0.01 LSB to which a cheaper weight solve was held above, so the array testbench keeps gear.
+
+## Short row for the comparator offset fault
+
+The planted fault preamp_pair_third_width reran the row comparator_offset at its 20 samples (3.5 CPU-minutes, one run after another). It now fails the project row comparator_offset_nominal, one run of the comparator offset testbench at tt without mismatch with the same 25 LSB limit. With the fault applied to a copy, that run read 36.8 LSB in 12 CPU-seconds, and without it 0.019 LSB.
+
+## Configurations side by side
+
+.ci/run now starts the sign-off of both configurations at once, each with as many simulations as the cores it may use (`nproc`, which follows taskset). On two cores the array's 24 runs then share the cores with the converter's runs instead of following its serial fault runs. The machine is oversubscribed while both run, which raises the CPU time of each simulation (below).
+
+## Cost before and after
+
+The table below lists the CPU time of each bench and planted fault in three sign-off runs on this machine. The runs of commit 8587718 (`signoff run -j 4` for each configuration, one after the other) shared the machine with three other jobs of two simulations each. CPU-minutes come from polling the CPU time of every simulation process in the run folders once a second. Where the poll started after a run had ended, the figure is the run's wall time from the times of its files (marked "about"), and the Icarus runs of the model were not polled in that run, which adds about 12 CPU-seconds to each linearity run. The run of commit b94a439 is the .ci/run on four cores below, with both configurations side by side.
+
+| Bench or fault | Runs | 8587718 | b94a439 |
+|---|---|---|---|
+| convert | 4 | about 55 | 42.6 |
+| powerup | 4 | 39.0 | 30.7 |
+| linearity | 35, 36 after | about 37 | 33.3 |
+| offset | 1 | 16.9 | 12.3 |
+| wake | 4 | about 14.7 | 12.2 |
+| standby | 4 | 7.8 | 4.7 |
+| comparator | 4 | 3.0 | 3.4 |
+| comparator_offset | 20, 21 after | 3.8 | 2.7 |
+| aon, bias, sampler | 12 | 2.0 | 2.2 |
+| fault drive_swap | 20 runs, 1 after | about 17.7 | 1.0 |
+| fault preamp_pair_third_width | 20 runs, 1 after | 3.5 | 0.25 |
+| fault preamp_loop_no_compensation | 4 | 2.8 | 3.6 |
+| fault aon_hold_ignores_ready, bias_startup_gate_vssa | 8 | 1.1 | 1.7 |
+| array (array configuration) | 24 | 10.8 | 14.2 |
+
+The sums of the sign-off runs, read by /usr/bin/time around `signoff run` as .ci/run prints them, are listed below. They also hold signoff's own work (extraction, DRC, LVS, netlists) and the scripts.
+
+| Commit | Cores | Configurations | signoff/almsar.toml | signoff/cdac_array.toml | Sum | Wall time of .ci/run |
+|---|---|---|---|---|---|---|
+| 8587718 | 8, -j 4, shared with three other jobs | one after the other | 211.8 | 11.4 | 223.2 | 77 min for the two sign-off runs alone |
+| 152aa5e | 6 (taskset), shared with a two-core CI run | one after the other | 141.3 | 15.3 | 156.7 | 36 min 44 s |
+| b94a439 | 4 (taskset), shared with a two-core CI run | side by side | 165.5 | 14.9 | 180.4 | 53 min 01 s |
+
+The same simulations cost more CPU time when the machine is oversubscribed: a convert run took 489 CPU-seconds in the proof runs of the trapezoidal rule and 640 in the four-core run with both configurations side by side. The sum is still above 120 CPU-minutes in every run, so ci_cost stays in signoff/pending.
