@@ -70,26 +70,38 @@ The macro has the following pins. Logic pins swing between VSSD and VDDD.
 
 The capacitor array is drawn and every macro testbench simulates its extracted netlist (capacitance only). The sequencer is routed by the kit's stock OpenROAD flow, and the standby and power-up testbenches simulate the routed netlist as kit-cell transistors. The other blocks are schematics with estimated wire loads. DNL, INL and SNDR come from the real-number model with parameters simulated at the same corner and seed.
 
-The `signoff run` of signoff/almsar.toml in `bash .ci/run` on a clean clone of commit 65cecd2 (shared/ beside it, empty HOME) ended with SIGNOFF PASS: all 39 rows met at every corner and sample, and all six planted faults caught. A `signoff run signoff/almsar.toml --release` of the same commit, run once in a second clone, also ended with SIGNOFF PASS (39 of 39 rows, 6 of 6 faults). The project's own open items in signoff/pending are not items that signoff judges, so that verdict does not cover them. The datasheet (doc/datasheet.md, section 5) lists every row at every corner from the CI run, and its main figures are below.
+The `bash .ci/run` of commit b94a439 on a clean clone (shared/ beside it, empty HOME, four cores) ended with SIGNOFF PASS for both configurations: all 42 rows of signoff/almsar.toml met at every corner and sample, with all six planted faults caught, and the array's configuration with DRC, LVS, its four rows and its fault. The project's own open items in signoff/pending are not items that signoff judges, so that verdict does not cover them. The datasheet (doc/datasheet.md, section 5) lists every row at every corner from that run, and its main figures are below.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
 | conversion | convert.residual_lsb (LSB), transistors | at most 2 | 0.475 | tt, ss_hot, ff_hot |
-| wake | wake.first_code_us (us), transistors | at most 2 | 1.5625 | ss_hot |
-| standby_current | standby.supply_ua (uA), routed sequencer | at most 5 | 1.833 | ff_hot |
-| active_current | convert.active_ua (uA), transistors | at most 200 at tt | 132.0 | tt |
-| offset_step_spread | offset.step_spread_lsb (LSB), transistors | at most 0.25 at tt | 0.0199 | tt |
-| dnl | linearity.dnl_lsb (LSB), model, 20 samples | at most 0.9 | 0.500 | tt sample 1 |
-| sndr | linearity.sndr_db (dB), model, 5 samples a corner | at least 56 | 58.02 | ff_hot sample 4 |
-| inl_corrected (stretch) | linearity.inl_corrected_lsb (LSB), model, 20 samples | at most 0.5 | 0.345 | tt sample 5 |
-| model_agreement | convert.model_error_lsb (LSB) | at most 1 | 1 | tt, ss_hot, ff_hot |
+| wake | wake.first_code_us (us), transistors | at most 2 | 1.5625 | ss_cold |
+| standby_current | standby.supply_ua (uA), routed sequencer | at most 5 | 1.843 | ff_hot |
+| active_current | convert.active_ua (uA), transistors | at most 200 at tt | 132.1 | tt |
+| offset_step_spread | offset.step_spread_lsb (LSB), transistors | at most 0.25 at tt | 0.0187 | tt |
+| dnl | linearity.dnl_lsb (LSB), noiseless model, 20 samples | at most 0.9 | 0.375 | tt sample 13 |
+| sndr | linearity.sndr_db (dB), model with noise, 5 samples a corner | at least 56 | 58.01 | ff_hot sample 3 |
+| inl_corrected (stretch) | linearity.inl_corrected_lsb (LSB), model, 20 samples | at most 0.5 | 0.187 | tt sample 13 |
+| model_agreement | convert.model_error_lsb (LSB) | at most 1 | 1 | ss_cold |
+| model_residue | convert.model_residue_lsb (LSB), TOPM - TOPR at the last latch edge against the model | at most 0.25 | 0.165 | ff_hot |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0 | |
 | flow_setup, flow_hold | flow.setup_slack_ns, flow.hold_slack_ns (ns), slow and fast, 5 % derate | at least 0 | 3.833, 0.133 | |
 | flow_route | flow.route_violations | 0 | 0 | |
 
-The same CI run judged the drawn array in signoff/cdac_array.toml (DRC, LVS and its rows on the extracted array), which the datasheet also lists. The planted faults that it caught are the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset), the preamplifier loop without its compensation capacitor (comparator_loop_margin), the hold released without waiting for the ready latch (aon_hold), the drives of the 16-unit and 8-unit capacitors swapped (dnl), OFS_EN taken in the middle of a frame (logic_bench), and, in the array's configuration, the BRGM top-plate strap left out of the layout (lvs).
+DNL and INL come from the model with both noise terms at zero, and INL is taken against the best-fit line. Before correction the INL is 0.20 to 0.49 LSB over the 20 samples at tt (linearity.inl_lsb). The planted faults that the run caught are the start-up gate tied to VSSA (bias_startup), a third of the preamplifier pair width on one side (comparator_offset_nominal, one run at tt without mismatch), the preamplifier loop without its compensation capacitor (comparator_loop_margin), the hold released without waiting for the ready latch (aon_hold), the drives of the 16-unit and 8-unit capacitors swapped (dnl_nominal, one linearity run at tt without mismatch), OFS_EN taken in the middle of a frame (logic_bench), and, in the array's configuration, the BRGM top-plate strap left out of the layout (lvs).
 
-That CI run took 237.1 CPU-minutes for both sign-off runs (225.8 for signoff/almsar.toml, 11.3 for signoff/cdac_array.toml) and 61.4 minutes of wall time on 8 cores. While its planted faults and the array's configuration ran, a `signoff run --release` of the same commit shared the machine, which lengthens both. The sum before the model, the linearity testbench and the routed sequencer was 136.5 to 153.1 CPU-minutes, and the first cut's 122.7. The linearity testbench adds 35 runs of about one CPU-minute each, the planted fault drive_swap reruns its 20 samples one after another, convert runs the model's block simulations at each corner, and the power-up testbench takes 10 to 11.5 CPU-minutes a corner on the routed netlist. A machine with two cores would need about two hours for the sign-off at this machine's speed, the limit of CI, so ci_cost stays in signoff/pending (doc/failures/ci-time-out.md).
+### 3.1 Cost of the sign-off
+
+The CPU time of every bench and fault before and after the changes to the testbenches is listed in doc/failures/ci-time-out.md (section Cost before and after). The sums below are those that .ci/run prints, read by /usr/bin/time around each `signoff run`, all on this machine.
+
+| Run | Commit | Sum of both sign-off runs (CPU-min) | Wall time |
+|---|---|---|---|
+| `signoff run -j 4` of both configurations, machine shared with three other jobs | 8587718 | 223.2 (211.8 and 11.4) | 77 min for the sign-off runs alone |
+| .ci/run on six cores (taskset -c 2-7), beside a two-core run | 152aa5e | 156.7 (141.3 and 15.3) | 36 min 44 s |
+| .ci/run on four cores (taskset -c 4-7), beside a two-core run | b94a439 | 180.4 (165.5 and 14.9) | 53 min 01 s |
+| .ci/run on two cores (taskset -c 0,1) | b94a439 | TWO_CORE_CPU | TWO_CORE_WALL |
+
+The sum is above the 120 CPU-minutes that a two-core machine needs within the time of CI, so ci_cost stays in signoff/pending. The planted faults drive_swap and preamp_pair_third_width each run once in place of 20 times, the macro, power-up and standby testbenches integrate with the trapezoidal rule, the power-up and standby testbenches are shorter, and the comparator offset search is shorter, each shown to move no code and no figure beyond a tenth of its margin. The element weights by a small-signal solve and the trapezoidal rule in the array testbench were tried and not adopted.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -109,7 +121,7 @@ It exits 0 when signoff judges the row conversion_tt met, and non-zero otherwise
 
     make convert CORNER=ss_hot LEVELS="0.1 0.5"
 
-which prints the transistor codes, their line fit and residuals, the model's codes and the difference between TOPM - TOPR at the last latch edge and the model's residue (default: the eight levels of benches/convert_levels.spice at tt). It writes a level file, a copy of the convert testbench and a configuration into build/convert, and changes nothing in the sign-off configuration. A run costs as much as one convert run of the sign-off, because the testbench keeps its 14 frames. On the development machine it took 11.5 CPU-minutes (696 s of wall time, one ngspice thread, nothing else running, commit f08bd72), and machines of this kind differ two to three times in speed. The whole CI (build, tests, sign-off, pending list) is
+which prints the transistor codes, their line fit and residuals, the model's codes and the difference between TOPM - TOPR at the last latch edge and the model's residue (default: the eight levels of benches/convert_levels.spice at tt). It writes a level file, a copy of the convert testbench and a configuration into build/convert, and changes nothing in the sign-off configuration. A run costs as much as one convert run of the sign-off, because the testbench keeps its 14 frames: at tt, with the post scripts and the model's block simulations, 489 CPU-seconds a corner in a run of all four corners on a shared machine (commit 152aa5e), and machines of this kind differ two to three times in speed. The whole CI (build, tests, sign-off, pending list) is
 
     bash .ci/run
 
@@ -126,4 +138,4 @@ The file tests/cases/model_ideal.params holds ideal weights without noise, and e
 
 ## 5. Status
 
-The whole converter converts at every corner on transistors, with the capacitor array drawn and simulated from its extraction and the sequencer routed behind its header. The real-number model carries linearity, its logic bench and the flow are in sign-off, and the datasheet is doc/datasheet.md. Both configurations end with SIGNOFF PASS in CI, and signoff/pending lists what is still open: the CPU cost of CI, a crossed corner at which the power-up testbench stops, a transistor testbench of power-down entry, and the comparator testbench's LSB scale. The design review and its coverage are in doc/design_review.rst, and each design failure met so far has a short note in doc/failures/.
+The whole converter converts at every corner on transistors, with the capacitor array drawn and simulated from its extraction and the sequencer routed behind its header. The real-number model carries linearity, its logic bench and the flow are in sign-off, and the datasheet is doc/datasheet.md. Both configurations end with SIGNOFF PASS in CI, and signoff/pending lists what is still open: the CPU cost of CI, a transistor testbench of power-down entry, and the comparator testbench's LSB scale. The design review and its coverage are in doc/design_review.rst, and each design failure met so far has a short note in doc/failures/.
