@@ -70,12 +70,17 @@ def test_garbled_file_fails(tmp_path, old, new):
 # ----------------------------------------------------------------------------
 # Files of a run on other levels
 # ----------------------------------------------------------------------------
+def copy_inputs(root):
+    """The level file, the deck and the configuration in a project copy."""
+    for name in ("benches", "signoff"):
+        os.makedirs(root / name)
+    for name in (convert_levels.LEVEL_FILE, convert_levels.DECK, convert_levels.CONFIG):
+        (root / name).write_text(open(os.path.join(ROOT, name)).read())
+
+
 def test_run_files_point_at_their_own_level_file(tmp_path):
     folder = "build/test_levels"
-    for name in ("benches", "signoff"):
-        os.makedirs(tmp_path / name)
-    for name in (convert_levels.LEVEL_FILE, convert_levels.DECK, convert_levels.CONFIG):
-        (tmp_path / name).write_text(open(os.path.join(ROOT, name)).read())
+    copy_inputs(tmp_path)
     config = convert_levels.write_run(folder, [0.1, 0.5], root=str(tmp_path))
     assert config == f"{folder}/almsar.toml"
 
@@ -102,10 +107,7 @@ def test_run_files_point_at_their_own_level_file(tmp_path):
 
 def test_default_run_takes_the_committed_list(tmp_path):
     folder = "build/test_levels"
-    for name in ("benches", "signoff"):
-        os.makedirs(tmp_path / name)
-    for name in (convert_levels.LEVEL_FILE, convert_levels.DECK, convert_levels.CONFIG):
-        (tmp_path / name).write_text(open(os.path.join(ROOT, name)).read())
+    copy_inputs(tmp_path)
     convert_levels.write_run(folder, None, root=str(tmp_path))
     assert convert_levels.read_levels(str(tmp_path / folder / "levels.spice")) == (LEVELS, EDGES)
 

@@ -67,14 +67,18 @@ def write_params(path, **changes):
     return path
 
 
-def convert_levels(stimulus, tmp_path, params, fractions):
+def level_rows(stimulus, tmp_path, params, fractions):
     out = tmp_path / "levels.txt"
     result = run_image(stimulus, f"+almsar_params={params}", "+mode=levels", f"+out={out}",
                        "+levels=" + ",".join(repr(fraction) for fraction in fractions))
     assert result.returncode == 0, result.stdout + result.stderr
     rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
     assert len(rows) == len(fractions)
-    return [int(row[1]) for row in rows]
+    return rows
+
+
+def convert_levels(stimulus, tmp_path, params, fractions):
+    return [int(row[1]) for row in level_rows(stimulus, tmp_path, params, fractions)]
 
 
 # ----------------------------------------------------------------------------
@@ -206,11 +210,7 @@ def test_sampling_offset_moves_codes_the_other_way(stimulus, tmp_path, offset_ls
 
 
 def level_residues(stimulus, tmp_path, params, fractions):
-    out = tmp_path / "residues.txt"
-    result = run_image(stimulus, f"+almsar_params={params}", "+mode=levels", f"+out={out}",
-                       "+levels=" + ",".join(repr(fraction) for fraction in fractions))
-    assert result.returncode == 0, result.stdout + result.stderr
-    rows = [line.split() for line in out.read_text().splitlines() if not line.startswith("#")]
+    rows = level_rows(stimulus, tmp_path, params, fractions)
     assert all(len(row) == 3 for row in rows)
     return [float(row[2]) for row in rows]
 
