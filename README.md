@@ -92,7 +92,26 @@ DNL and INL come from the model with both noise terms at zero, and INL is taken 
 
 ### 3.1 Cost of the sign-off
 
-The CPU time of every bench and fault before and after the changes to the testbenches is listed in doc/failures/ci-time-out.md (section Cost before and after). The sums below are those that .ci/run prints, read by /usr/bin/time around each `signoff run`, all on this machine.
+The CPU-minutes of every bench and fault before and after the changes to the testbenches are listed below, polled once a second from the simulation processes in the run folders of the sign-off run of commit 8587718 (`signoff run -j 4`, machine shared with three other jobs) and of the .ci/run of commit b94a439 on four cores. A figure marked "about" is the run's wall time from its files, where the poll started after the run had ended (doc/failures/ci-time-out.md, section Cost before and after).
+
+| Bench or fault | Runs | 8587718 | b94a439 |
+|---|---|---|---|
+| convert | 4 | about 55 | 42.6 |
+| powerup | 4 | 39.0 | 30.7 |
+| linearity | 35, 36 after | about 37 | 33.3 |
+| offset | 1 | 16.9 | 12.3 |
+| wake | 4 | about 14.7 | 12.2 |
+| standby | 4 | 7.8 | 4.7 |
+| comparator | 4 | 3.0 | 3.4 |
+| comparator_offset | 20, 21 after | 3.8 | 2.7 |
+| aon, bias, sampler | 12 | 2.0 | 2.2 |
+| fault drive_swap | 20 runs, 1 after | about 17.7 | 1.0 |
+| fault preamp_pair_third_width | 20 runs, 1 after | 3.5 | 0.25 |
+| fault preamp_loop_no_compensation | 4 | 2.8 | 3.6 |
+| fault aon_hold_ignores_ready, bias_startup_gate_vssa | 8 | 1.1 | 1.7 |
+| array (array configuration) | 24 | 10.8 | 14.2 |
+
+The sums below are those that .ci/run prints, read by /usr/bin/time around each `signoff run`, all on this machine.
 
 | Run | Commit | Sum of both sign-off runs (CPU-min) | Wall time |
 |---|---|---|---|
