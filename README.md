@@ -118,9 +118,9 @@ The sums below are those that .ci/run prints, read by /usr/bin/time around each 
 | `signoff run -j 4` of both configurations, machine shared with three other jobs | 8587718 | 223.2 (211.8 and 11.4) | 77 min for the sign-off runs alone |
 | .ci/run on six cores (taskset -c 2-7), beside a two-core run | 152aa5e | 156.7 (141.3 and 15.3) | 36 min 44 s |
 | .ci/run on four cores (taskset -c 4-7), beside a two-core run | b94a439 | 180.4 (165.5 and 14.9) | 53 min 01 s |
-| .ci/run on two cores (taskset -c 0,1) | b94a439 | TWO_CORE_CPU | TWO_CORE_WALL |
+| .ci/run on two cores (taskset -c 0,1) | b94a439 | 178.2 (163.8 and 14.4), exit 0, SIGNOFF PASS for both | 93 min 46 s |
 
-The sum is above the 120 CPU-minutes that a two-core machine needs within the time of CI, so ci_cost stays in signoff/pending. The planted faults drive_swap and preamp_pair_third_width each run once in place of 20 times, the macro, power-up and standby testbenches integrate with the trapezoidal rule, the power-up and standby testbenches are shorter, and the comparator offset search is shorter, each shown to move no code and no figure beyond a tenth of its margin. The element weights by a small-signal solve and the trapezoidal rule in the array testbench were tried and not adopted.
+The two-core run ends within the 120 minutes of CI, but above the 90 minutes and the 120 CPU-minutes set for it, so ci_cost stays in signoff/pending. The planted faults drive_swap and preamp_pair_third_width each run once in place of 20 times, the macro, power-up and standby testbenches integrate with the trapezoidal rule, the power-up and standby testbenches are shorter, and the comparator offset search is shorter, each shown to move no code and no figure beyond a tenth of its margin. The element weights by a small-signal solve and the trapezoidal rule in the array testbench were tried and not adopted.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -272,5 +272,6 @@ The sums of the sign-off runs, read by /usr/bin/time around `signoff run` as .ci
 | 8587718 | 8, -j 4, shared with three other jobs | one after the other | 211.8 | 11.4 | 223.2 | 77 min for the two sign-off runs alone |
 | 152aa5e | 6 (taskset), shared with a two-core CI run | one after the other | 141.3 | 15.3 | 156.7 | 36 min 44 s |
 | b94a439 | 4 (taskset), shared with a two-core CI run | side by side | 165.5 | 14.9 | 180.4 | 53 min 01 s |
+| b94a439 | 2 (taskset -c 0,1) | side by side | 163.8 | 14.4 | 178.2 | 93 min 46 s |
 
-The same simulations cost more CPU time when the machine is oversubscribed: a convert run took 489 CPU-seconds in the proof runs of the trapezoidal rule and 640 in the four-core run with both configurations side by side. The sum is still above 120 CPU-minutes in every run, so ci_cost stays in signoff/pending.
+The same simulations cost more CPU time when the machine is oversubscribed: a convert run took 489 CPU-seconds in the proof runs of the trapezoidal rule and 640 in the four-core run with both configurations side by side. The sum is still above 120 CPU-minutes in every run, and the two-core run took 93 min 46 s against the 90 minutes set for it, so ci_cost stays in signoff/pending.
