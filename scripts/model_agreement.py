@@ -21,6 +21,7 @@ import sys
 import model_params
 import model_run
 from convert_codes import BenchDataError, column, extract_codes, read_level_arguments, read_table
+from offset_steps import value_at
 
 
 def worst_difference(model, transistor):
@@ -49,17 +50,6 @@ def crossings(time, values, threshold, rising=True):
             share = (threshold - before) / (after - before)
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
-
-
-def value_at(time, values, instant):
-    """values interpolated at instant, which must lie inside time."""
-    if not time[0] <= instant <= time[-1]:
-        raise BenchDataError(f"{instant:.4g} s lies outside the record")
-    high = next(index for index, moment in enumerate(time) if moment >= instant)
-    if time[high] == instant or high == 0:
-        return values[high]
-    share = (instant - time[high - 1]) / (time[high] - time[high - 1])
-    return values[high - 1] + share * (values[high] - values[high - 1])
 
 
 def transistor_residues(columns, vdd, count):

@@ -11,6 +11,7 @@ the model's sampling_offset_v."""
 import os
 
 from convert_codes import BenchDataError, column, read_table
+from offset_steps import value_at
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "sampling_offset.sp")
@@ -31,22 +32,12 @@ def falling_edge(time, values):
     raise BenchDataError("TRACK never falls")
 
 
-def interpolate(time, values, instant):
-    if not time[0] <= instant <= time[-1]:
-        raise BenchDataError(f"the record ends before {instant * 1e9:.2f} ns")
-    for index in range(1, len(time)):
-        if time[index] >= instant:
-            share = (instant - time[index - 1]) / (time[index] - time[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
-
-
 def offset_from_table(columns):
     """TOPM - TOPR in volts, LATCH_DELAY after TRACK falls."""
     time = column(columns, "time")
     instant = falling_edge(time, column(columns, "track")) + LATCH_DELAY
     plates = [m - r for m, r in zip(column(columns, "topm"), column(columns, "topr"))]
-    offset = interpolate(time, plates, instant)
+    offset = value_at(time, plates, instant)
     if abs(offset) > LARGEST:
         raise BenchDataError(f"TOPM - TOPR of {offset * 1e3:.3f} mV is no sampling offset")
     return offset
